@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Figures of the dilstim benches, read from the data files that the decks write.
+
+Each bench's deck writes its waveforms or operating points into its run folder
+($SIGNOFF_DIR, or the folder given with --dir); `measure.py BENCH` prints the
+figures as "name = number". Any missing, short or garbled input is an error
+(exit 1), never a zero.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def read_table(path, columns):
+    """Rows of floats from a whitespace table whose first line names the columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0]
+    index = []
+    for name in columns:
+        matches = [k for k, field in enumerate(header) if field.lower() == name.lower()]
+        if not matches:
+            raise MeasureError(f"{path}: no column {name} in {' '.join(header)}")
+        index.append(matches[0])
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(fields[k]) for k in index]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def check_time(time):
+    for a, b in zip(time, time[1:]):
+        if b < a:
+            raise MeasureError("time runs backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError("no time span")
+
+
+# waveform helpers
+
+def interpolate(time, value, t):
+    if t <= time[0]:
+        return value[0]
+    if t >= time[-1]:
+        return value[-1]
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return value[high]
+    return value[low] + (value[high] - value[low]) * (t - time[low]) / span
+
+
+def integrate(time, value, start, stop, transform=None):
+    """Trapezoidal integral of value (or transform(value)) from start to stop."""
+    if stop <= start:
+        return 0.0
+    points = [(start, interpolate(time, value, start))]
+    points += [(t, v) for t, v in zip(time, value) if start < t < stop]
+    points.append((stop, interpolate(time, value, stop)))
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if transform is not None:
+            v0, v1 = transform(v0), transform(v1)
+        total += 0.5 * (v0 + v1) * (t1 - t0)
+    return total
+
+
+def integrate_abs(time, value, start, stop):
+    """Integral of |value|, splitting each step at a zero crossing."""
+    if stop <= start:
+        return 0.0
+    points = [(start, interpolate(time, value, start))]
+    points += [(t, v) for t, v in zip(time, value) if start < t < stop]
+    points.append((stop, interpolate(time, value, stop)))
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 * v1 < 0:
+            crossing = t0 + (t1 - t0) * v0 / (v0 - v1)
+            total += 0.5 * abs(v0) * (crossing - t0) + 0.5 * abs(v1) * (t1 - crossing)
+        else:
+            total += 0.5 * (abs(v0) + abs(v1)) * (t1 - t0)
+    return total
+
+
+def mean(time, value, start, stop):
+    if stop <= start:
+        raise MeasureError("empty averaging window")
+    return integrate(time, value, start, stop) / (stop - start)
+
+
+def edges(time, value, threshold, rising=True):
+    """Times at which value crosses threshold upwards (or downwards)."""
+    found = []
+    for k in range(1, len(time)):
+        v0, v1 = value[k - 1], value[k]
+        if rising and v0 < threshold <= v1 or not rising and v0 > threshold >= v1:
+            fraction = (threshold - v0) / (v1 - v0)
+            found.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
+    return found
+
+
+def one_edge(time, value, threshold, rising, what):
+    found = edges(time, value, threshold, rising)
+    if len(found) != 1:
+        raise MeasureError(f"{what}: {len(found)} {'rising' if rising else 'falling'} edges, expected 1")
+    return found[0]
+
+
+def last_outside(time, value, start, stop, target, band):
+    """Last time in [start, stop] at which |value - target| exceeds band, or start."""
+    last = start
+    previous = None
+    for t, v in zip(time, value):
+        if t < start:
+            previous = (t, v)
+            continue
+        if t > stop:
+            break
+        if abs(v - target) > band:
+            last = t
+        previous = (t, v)
+    return last
+
+
+def settle_time(time, value, edge, stop, target, band):
+    """Time after edge until value stays within band of target up to stop."""
+    if stop <= edge:
+        raise MeasureError("settling window is empty")
+    return last_outside(time, value, edge, stop, target, band) - edge
+
+
+# benches
+
+def phase_windows(time, cath, anout, threshold):
+    cath_rise = one_edge(time, cath, threshold, True, "cath")
+    cath_fall = one_edge(time, cath, threshold, False, "cath")
+    anout_rise = one_edge(time, anout, threshold, True, "anout")
+    anout_fall = one_edge(time, anout, threshold, False, "anout")
+    if not cath_rise < cath_fall <= anout_rise < anout_fall:
+        raise MeasureError("phase edges out of order: cathodic must come before anodic")
+    return cath_rise, cath_fall, anout_rise, anout_fall
+
+
+def pulse(directory):
+    """Charges, imbalance and settling of one biphasic pulse.
+
+    i_load is the current into the load (anodic positive). Each phase's charge is
+    taken from 1 us before its control edge to 1 us after the phase ends.
+    Settling is taken after all four phase edges, within 1 % of the phase current
+    of the value that follows the edge.
+    """
+    time, current, cath, anout, vddl = read_table(
+        os.path.join(directory, "pulse.dat"), ["time", "i_load", "cath", "anout", "vddl"])
+    check_time(time)
+    threshold = 0.5 * max(vddl)
+    cath_rise, cath_fall, anout_rise, anout_fall = phase_windows(time, cath, anout, threshold)
+    guard = 1e-6
+    if cath_rise - guard < time[0] or anout_fall + guard > time[-1]:
+        raise MeasureError("the record does not cover the pulse")
+
+    qc = -integrate(time, current, cath_rise - guard, min(cath_fall + guard, anout_rise - guard))
+    qa = integrate(time, current, anout_rise - guard, anout_fall + guard)
+    if qc <= 0 or qa <= 0:
+        raise MeasureError(f"a phase has no charge of its sign (qc {qc:.4g} C, qa {qa:.4g} C)")
+    imbalance = 100.0 * (qc - qa) / qc
+
+    tail = 5e-6
+    if anout_fall + 4 * tail > time[-1]:
+        raise MeasureError("the record ends less than 20 us after the anodic phase")
+    i_cath = mean(time, current, cath_fall - tail, cath_fall)
+    i_anod = mean(time, current, anout_fall - tail, anout_fall)
+    # the anodic phase ends into the short, whose discharge of the residue is the settled value
+    i_short = mean(time, current, anout_fall + 3 * tail, anout_fall + 4 * tail)
+    settle = [
+        settle_time(time, current, cath_rise, cath_fall - tail, i_cath, 0.01 * abs(i_cath)),
+        settle_time(time, current, cath_fall, anout_rise, 0.0, 0.01 * abs(i_cath)),
+        settle_time(time, current, anout_rise, anout_fall - tail, i_anod, 0.01 * abs(i_anod)),
+        settle_time(time, current, anout_fall, anout_fall + 4 * tail, i_short, 0.01 * abs(i_anod)),
+    ]
+    return [
+        ("qc_nc", qc * 1e9),
+        ("qa_nc", qa * 1e9),
+        ("imb_pct", imbalance),
+        ("settle_us", max(settle) * 1e6),
+        ("i_cath_ua", -i_cath * 1e6),
+        ("i_anod_ua", i_anod * 1e6),
+    ]
+
+
+def dnl(directory):
+    """Largest |DNL| over codes 0 to 31 from one sink current per code."""
+    code, current = read_table(os.path.join(directory, "dnl.dat"), ["code", "i_sink"])
+    points = {}
+    for c, i in zip(code, current):
+        if c != int(c) or not 0 <= c <= 31:
+            raise MeasureError(f"code {c} out of range")
+        if int(c) in points:
+            raise MeasureError(f"code {int(c)} twice")
+        points[int(c)] = i
+    if sorted(points) != list(range(32)):
+        raise MeasureError(f"codes missing: {sorted(set(range(32)) - set(points))}")
+    lsb = (points[31] - points[0]) / 31.0
+    if lsb <= 0:
+        raise MeasureError("full scale is not above zero scale")
+    steps = [(points[k] - points[k - 1]) / lsb - 1.0 for k in range(1, 32)]
+    worst = max(range(31), key=lambda k: abs(steps[k]))
+    return [
+        ("dnl_lsb", abs(steps[worst])),
+        ("dnl_worst_code", worst + 1.0),
+        ("lsb_ua", lsb * 1e6),
+        ("fs_ua", points[31] * 1e6),
+    ]
+
+
+def compliance(directory):
+    """Worst current change of either phase at either end against its mid-rail value."""
+    phase, point, current = read_table(
+        os.path.join(directory, "compliance.dat"), ["phase", "point", "current"])
+    table = {}
+    for p, k, i in zip(phase, point, current):
+        key = (int(p), int(k))
+        if key in table:
+            raise MeasureError(f"phase {key[0]} point {key[1]} twice")
+        table[key] = i
+    figures = []
+    worst = None
+    names = {0: "sink", 1: "source"}
+    ends = {-1: "low", 1: "high"}
+    for p in (0, 1):
+        if (p, 0) not in table:
+            raise MeasureError(f"{names[p]}: no mid-rail point")
+        reference = table[(p, 0)]
+        if reference == 0:
+            raise MeasureError(f"{names[p]}: zero current at mid-rail")
+        for k in (-1, 1):
+            if (p, k) not in table:
+                raise MeasureError(f"{names[p]}: no {ends[k]} point")
+            error = 100.0 * abs(table[(p, k)] - reference) / abs(reference)
+            figures.append((f"{names[p]}_{ends[k]}_err_pct", error))
+            worst = error if worst is None else max(worst, error)
+    return [("err_pct", worst)] + figures
+
+
+def wake(directory):
+    """Stray charge before the first start, and the first pulse's current error.
+
+    The reference current is the second pulse's, averaged over 2 us that end
+    0.2 us before its cathodic phase does; the first pulse is read 2 us after
+    its cathodic edge.
+    """
+    time, current, start, cath, vddl = read_table(
+        os.path.join(directory, "wake.dat"), ["time", "i_load", "start", "cath", "vddl"])
+    check_time(time)
+    threshold = 0.5 * max(vddl)
+    starts = edges(time, start, threshold, True)
+    if not starts:
+        raise MeasureError("no start")
+    rises = edges(time, cath, threshold, True)
+    falls = edges(time, cath, threshold, False)
+    if len(rises) != 2 or len(falls) != 2:
+        raise MeasureError(f"expected two cathodic phases, found {len(rises)} rising and {len(falls)} falling edges")
+    if not starts[0] < rises[0] < falls[0] < rises[1] < falls[1]:
+        raise MeasureError("cathodic edges out of order")
+    stray = integrate_abs(time, current, time[0], starts[0])
+    reference = mean(time, current, falls[1] - 2.2e-6, falls[1] - 0.2e-6)
+    if reference == 0:
+        raise MeasureError("no cathodic current in the second pulse")
+    first = interpolate(time, current, rises[0] + 2e-6)
+    return [
+        ("err_pct", 100.0 * abs(first - reference) / abs(reference)),
+        ("stray_pc", stray * 1e12),
+        ("i_ref_ua", -reference * 1e6),
+    ]
+
+
+def abort(directory):
+    """Residual electrode voltage 1 ms after an abort, and the lowest electrode voltage after it."""
+    time, velec, vdiff, en, vddl = read_table(
+        os.path.join(directory, "abort.dat"), ["time", "elec", "elec_ret", "en", "vddl"])
+    check_time(time)
+    threshold = 0.5 * max(vddl)
+    drop = one_edge(time, en, threshold, False, "en")
+    if drop + 1e-3 > time[-1]:
+        raise MeasureError("the record ends before 1 ms after the abort")
+    later = [v for t, v in zip(time, velec) if t > drop + 1e-3]
+    if not later:
+        raise MeasureError("no record after the residual point")
+    return [
+        ("resid_mv", abs(interpolate(time, vdiff, drop + 1e-3)) * 1e3),
+        ("elec_min_v", min(later)),
+    ]
+
+
+def collapse(directory):
+    """Charge through the electrode once vddl has fallen below 1.2 V, and the residual 1 ms later."""
+    time, current, vdiff, vddl = read_table(
+        os.path.join(directory, "collapse.dat"), ["time", "i_load", "elec_ret", "vddl"])
+    check_time(time)
+    trip = edges(time, vddl, 1.2, False)
+    if len(trip) != 1:
+        raise MeasureError(f"vddl falls through 1.2 V {len(trip)} times, expected once")
+    if trip[0] + 1e-3 > time[-1]:
+        raise MeasureError("the record ends before 1 ms after the collapse")
+    return [
+        ("late_pc", integrate_abs(time, current, trip[0], time[-1]) * 1e12),
+        ("resid_mv", abs(interpolate(time, vdiff, trip[0] + 1e-3)) * 1e3),
+    ]
+
+
+def clockstop(directory):
+    """Charge through the electrode after the clock stopped."""
+    time, current, clk, vddl = read_table(
+        os.path.join(directory, "clockstop.dat"), ["time", "i_load", "clk", "vddl"])
+    check_time(time)
+    threshold = 0.5 * max(vddl)
+    last = max(edges(time, clk, threshold, True) + edges(time, clk, threshold, False), default=None)
+    if last is None:
+        raise MeasureError("the clock never ran")
+    return [("after_stop_nc", integrate_abs(time, current, last, time[-1]) * 1e9)]
+
+
+def supply(directory):
+    """Larger of the CATH and IDLE averages of I(vddh) + I(vddl).
+
+    The deck writes i_supply (the sum, drawn from the supplies) with flags for
+    the two windows; each window must be present.
+    """
+    time, current, cath, idle = read_table(
+        os.path.join(directory, "supply.dat"), ["time", "i_supply", "in_cath", "in_idle"])
+    check_time(time)
+    averages = {}
+    for name, flag in (("cath", cath), ("idle", idle)):
+        rises = edges(time, flag, 0.5, True)
+        falls = edges(time, flag, 0.5, False)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+            raise MeasureError(f"{name} window not found once")
+        averages[name] = mean(time, current, rises[0], falls[0])
+    return [
+        ("active_ua", max(averages.values()) * 1e6),
+        ("cath_ua", averages["cath"] * 1e6),
+        ("idle_ua", averages["idle"] * 1e6),
+    ]
+
+
+BENCHES = {
+    "pulse": pulse, "dnl": dnl, "compliance": compliance, "wake": wake,
+    "abort": abort, "collapse": collapse, "clockstop": clockstop, "supply": supply,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("measure: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[args.bench](args.dir)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,377 @@
+`timescale 1ns / 1ps
+
+module dilstim_seq_tb;
+
+  localparam int Period = 1000;
+  localparam int Skew = 100;
+  localparam int MaxReports = 20;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       start = 1'b0;
+  logic       vddl_ok = 1'b1;
+  logic [4:0] code = 5'd31;
+  logic [7:0] tph = 8'd100;
+  logic [7:0] tgap = 8'd4;
+  logic [7:0] tsh = 8'd4;
+  logic [4:0] bit_on;
+  logic       cath, anin, anout, shrt;
+
+  int failures = 0;
+  int checks = 0;
+
+  dilstim_seq dut (
+    .clk(clk), .en(en), .start(start), .vddl_ok(vddl_ok),
+    .code(code), .tph(tph), .tgap(tgap), .tsh(tsh),
+    .bit_on(bit_on), .cath(cath), .anin(anin), .anout(anout), .shrt(shrt)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= MaxReports) $display("FAIL at %0t ns: %s", $time, what);
+  endtask
+
+  task automatic check(input logic condition, input string what);
+    checks++;
+    if (!condition) fail(what);
+  endtask
+
+  // reference model, stepped on every clock edge that the gate passes
+
+  typedef enum int {
+    M_STANDBY, M_WAKE, M_IDLE, M_WARM, M_CATH, M_GAP, M_PRE, M_ANOD, M_SHORT
+  } phase_t;
+
+  phase_t     phase = M_STANDBY;
+  int         elapsed = 0;
+  int         released = 0;
+  logic [2:0] start_pipe = '0;
+  logic [8:0] rise_seen = '0;
+
+  function automatic int phase_length(input phase_t p);
+    case (p)
+      M_WAKE:  return 1024;
+      M_WARM:  return 2;
+      M_CATH:  return int'(tph);
+      M_GAP:   return (tgap > 2) ? int'(tgap) - 2 : 0;
+      M_PRE:   return 2;
+      M_ANOD:  return int'(tph);
+      M_SHORT: return int'(tsh);
+      default: return 0;
+    endcase
+  endfunction
+
+  function automatic phase_t phase_after(input phase_t p);
+    case (p)
+      M_STANDBY: return M_WAKE;
+      M_WARM:    return M_CATH;
+      M_CATH:    return M_GAP;
+      M_GAP:     return M_PRE;
+      M_PRE:     return M_ANOD;
+      M_ANOD:    return M_SHORT;
+      default:   return M_IDLE;
+    endcase
+  endfunction
+
+  task automatic model_enter(input phase_t p);
+    phase = p;
+    elapsed = 0;
+    while (phase != M_IDLE && phase_length(phase) == 0) phase = phase_after(phase);
+  endtask
+
+  task automatic model_clear();
+    phase = M_STANDBY;
+    elapsed = 0;
+    released = 0;
+    start_pipe = '0;
+  endtask
+
+  task automatic model_step();
+    logic rise;
+    if (released < 2) begin
+      released++;
+      return;
+    end
+    rise = start_pipe[1] & ~start_pipe[2];
+    start_pipe = {start_pipe[1:0], start};
+    if (rise) rise_seen[phase] = 1'b1;
+    case (phase)
+      M_STANDBY: model_enter(M_WAKE);
+      M_IDLE:    if (rise && tph != 0) model_enter(M_WARM);
+      default: begin
+        elapsed++;
+        if (elapsed >= phase_length(phase)) model_enter(phase_after(phase));
+      end
+    endcase
+  endtask
+
+  always @(posedge clk) if (en && vddl_ok) model_step();
+  always @(negedge en or negedge vddl_ok) model_clear();
+
+  function automatic logic [8:0] expected_outputs();
+    logic [4:0] bits;
+    bits = (phase == M_WARM || phase == M_CATH || phase == M_PRE || phase == M_ANOD) ? code : 5'd0;
+    case (phase)
+      M_WARM, M_PRE: return {bits, 4'b0010};
+      M_CATH:        return {bits, 4'b1000};
+      M_ANOD:        return {bits, 4'b0110};
+      M_GAP:         return {bits, 4'b0000};
+      default:       return {bits, 4'b0001};
+    endcase
+  endfunction
+
+  always @(negedge clk) begin
+    logic [8:0] seen, wanted;
+    seen = {bit_on, cath, anin, anout, shrt};
+    wanted = expected_outputs();
+    check(seen === wanted, $sformatf("outputs %b, model %b in phase %0d", seen, wanted, phase));
+  end
+
+  // pulse monitor: runs of output patterns between stretches of short
+
+  string pulses [$];
+  string pulse_text = "";
+  string run_name = "S";
+  int    run_length = 0;
+  int    short_length = 0;
+  int    shorts [$];
+
+  function automatic string pattern_name();
+    if (shrt && !cath && !anin && !anout && bit_on == 0) return "S";
+    if (!shrt && !cath && anin && !anout && bit_on == code) return "W";
+    if (!shrt && cath && !anin && !anout && bit_on == code) return "C";
+    if (!shrt && !cath && !anin && !anout && bit_on == 0) return "G";
+    if (!shrt && !cath && anin && anout && bit_on == code) return "A";
+    return "?";
+  endfunction
+
+  always @(negedge clk) begin
+    string name;
+    name = pattern_name();
+    check(name != "?", $sformatf("illegal output pattern %b", {bit_on, cath, anin, anout, shrt}));
+    check(!(name == "G" && bit_on != 0), "bit_on high in the gap");
+    if (name == run_name) begin
+      run_length++;
+    end else begin
+      if (run_name == "S") begin
+        shorts.push_back(run_length);
+      end else begin
+        pulse_text = {pulse_text, (pulse_text == "") ? "" : " ",
+                      $sformatf("%s%0d", run_name, run_length)};
+        if (name == "S") begin
+          pulses.push_back(pulse_text);
+          pulse_text = "";
+        end
+      end
+      run_name = name;
+      run_length = 1;
+    end
+  end
+
+  // stimulus helpers, all changes a fixed skew after the clock edge
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+    #(Skew);
+  endtask
+
+  task automatic strobe(input int high_cycles);
+    start = 1'b1;
+    cycles(high_cycles);
+    start = 1'b0;
+  endtask
+
+  task automatic wait_phase(input phase_t p, input int at_elapsed);
+    int guard;
+    guard = 0;
+    while (!(phase == p && elapsed == at_elapsed) && guard < 5000) begin
+      @(posedge clk);
+      #(Skew);
+      guard++;
+    end
+    check(guard < 5000, $sformatf("phase %0d never reached", p));
+  endtask
+
+  task automatic expect_pulses(input string wanted [$], input string what);
+    check(pulses.size() == wanted.size(),
+          $sformatf("%s: %0d pulses, expected %0d", what, pulses.size(), wanted.size()));
+    foreach (wanted[i])
+      if (i < pulses.size())
+        check(pulses[i] == wanted[i], $sformatf("%s: pulse '%s', expected '%s'", what, pulses[i], wanted[i]));
+    pulses.delete();
+  endtask
+
+  task automatic set_words(input int ph, input int gap, input int sh);
+    tph = 8'(ph);
+    tgap = 8'(gap);
+    tsh = 8'(sh);
+  endtask
+
+  function automatic string pulse_shape(input int ph, input int gap);
+    string text;
+    text = $sformatf("W2 C%0d", ph);
+    if (gap > 2) text = {text, $sformatf(" G%0d", gap - 2)};
+    return {text, $sformatf(" W2 A%0d", ph)};
+  endfunction
+
+  task automatic wake();
+    en = 1'b1;
+    cycles(1040);
+  endtask
+
+  initial begin
+    string none [$];
+    string one [$];
+    int    released_at;
+
+    // power-up, then the first wake
+    cycles(5);
+    check(shrt === 1'b1 && cath === 1'b0 && anin === 1'b0 && anout === 1'b0 && bit_on === 5'd0,
+          "standby outputs before enable");
+    wake();
+    expect_pulses(none, "wake");
+
+    // full pulse
+    set_words(100, 4, 4);
+    strobe(2);
+    cycles(260);
+    one = '{pulse_shape(100, 4)};
+    expect_pulses(one, "tph 100 tgap 4 tsh 4");
+
+    // short gaps
+    for (int gap = 0; gap <= 3; gap++) begin
+      set_words(10, gap, 4);
+      strobe(2);
+      cycles(40);
+      one = '{pulse_shape(10, gap)};
+      expect_pulses(one, $sformatf("tgap %0d", gap));
+    end
+
+    // zero width ignored
+    set_words(0, 4, 4);
+    strobe(2);
+    cycles(40);
+    expect_pulses(none, "tph 0");
+
+    // start held through the pulse
+    set_words(10, 4, 4);
+    strobe(50);
+    cycles(20);
+    one = '{pulse_shape(10, 4)};
+    expect_pulses(one, "start held 50 cycles");
+
+    // two-cycle strobes at several offsets within the cycle
+    for (int offset = 0; offset < 3; offset++) begin
+      #(offset * 400);
+      strobe(2);
+      cycles(40);
+      one = '{pulse_shape(10, 4)};
+      expect_pulses(one, $sformatf("2-cycle strobe, offset %0d ns", Skew + offset * 400));
+    end
+
+    // strobes every 4 cycles through a pulse, each phase of the strobe train
+    set_words(10, 8, 8);
+    for (int shift = 0; shift < 4; shift++) begin
+      strobe(2);
+      cycles(2 + shift);
+      while (phase != M_SHORT) begin
+        strobe(2);
+        cycles(2);
+      end
+      cycles(30);
+      one = '{pulse_shape(10, 8)};
+      expect_pulses(one, $sformatf("strobe train, shift %0d", shift));
+    end
+
+    // one-cycle strobes make a second edge inside warm
+    start = 1'b1;
+    cycles(1);
+    start = 1'b0;
+    cycles(1);
+    start = 1'b1;
+    cycles(1);
+    start = 1'b0;
+    cycles(50);
+    one = '{pulse_shape(10, 8)};
+    expect_pulses(one, "second edge in warm");
+
+    // every state saw an edge that was ignored
+    check(rise_seen[M_WARM] && rise_seen[M_CATH] && rise_seen[M_GAP] &&
+          rise_seen[M_PRE] && rise_seen[M_ANOD] && rise_seen[M_SHORT],
+          "a start edge missed some phase");
+
+    // start inside short ignored, right after short accepted
+    set_words(10, 4, 4);
+    strobe(2);
+    wait_phase(M_SHORT, 0);
+    strobe(2);
+    cycles(30);
+    one = '{pulse_shape(10, 4)};
+    expect_pulses(one, "start in short");
+    strobe(2);
+    wait_phase(M_SHORT, 0);
+    cycles(2);
+    strobe(2);
+    cycles(60);
+    one = '{pulse_shape(10, 4), pulse_shape(10, 4)};
+    expect_pulses(one, "start at the end of short");
+    // tsh cycles of short, then the idle cycle that takes the start
+    check(shorts[shorts.size() - 1] == 5,
+          $sformatf("short of %0d cycles between pulses, expected 5", shorts[shorts.size() - 1]));
+
+    // enable low for 2 cycles at the end of cath
+    set_words(100, 4, 4);
+    strobe(2);
+    wait_phase(M_CATH, 98);
+    en = 1'b0;
+    #1;
+    check(shrt === 1'b1 && cath === 1'b0 && anin === 1'b0 && bit_on === 5'd0, "enable low not cleared at once");
+    cycles(2);
+    en = 1'b1;
+    released_at = int'($time / Period);
+    cycles(1000);
+    check(phase == M_WAKE, "not in wake 1000 cycles after enable");
+    strobe(2);
+    cycles(60);
+    expect_pulses(none, "start in wake after an abort");
+    check(rise_seen[M_WAKE], "no start edge seen in wake");
+    cycles(10);
+    strobe(2);
+    cycles(260);
+    one = '{"W2 C99", pulse_shape(100, 4)};
+    expect_pulses(one, "abort at the end of cath");
+    check(shorts[shorts.size() - 1] >= 1024,
+          $sformatf("short of %0d cycles after the abort", shorts[shorts.size() - 1]));
+    check(int'($time / Period) - released_at > 1024, "wake shorter than 1024 cycles");
+
+    // vddl dip in the middle of anod
+    strobe(2);
+    wait_phase(M_ANOD, 50);
+    vddl_ok = 1'b0;
+    #1;
+    check(shrt === 1'b1 && anout === 1'b0 && anin === 1'b0 && bit_on === 5'd0, "vddl_ok low not cleared at once");
+    cycles(3);
+    vddl_ok = 1'b1;
+    cycles(500);
+    strobe(2);
+    cycles(600);
+    strobe(2);
+    cycles(260);
+    one = '{"W2 C100 G2 W2 A50", pulse_shape(100, 4)};
+    expect_pulses(one, "vddl dip in anod");
+
+    // bit_on in a long gap
+    set_words(10, 20, 4);
+    strobe(2);
+    cycles(60);
+    one = '{pulse_shape(10, 20)};
+    expect_pulses(one, "long gap");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,236 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+VDDL = 1.8
+
+
+def write(folder, name, header, rows):
+    path = folder / name
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{v:.12g}" for v in row) + "\n")
+    return path
+
+
+def figures(result):
+    return dict(result)
+
+
+def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False):
+    """A pulse on a 10 ns grid: cathodic 10..110 us, anodic 114..214 us."""
+    rows = []
+    cath = (10e-6, 110e-6)
+    anod = (114e-6, 214e-6)
+    if swap:
+        cath, anod = anod, cath
+    step = 10e-9
+    for k in range(int(250e-6 / step) + 1):
+        t = k * step
+        current = 0.0
+        if cath[0] <= t < cath[1]:
+            current = i_cath * (1 - math.exp(-(t - cath[0]) / tau))
+        elif cath[1] <= t < cath[1] + 2e-6:
+            current = i_cath * math.exp(-(t - cath[1]) / tau)
+        if anod[0] <= t < anod[1]:
+            current = i_anod * (1 - math.exp(-(t - anod[0]) / tau))
+        elif anod[1] <= t:
+            current = i_anod * math.exp(-(t - anod[1]) / tau)
+        rows.append((t, current,
+                     VDDL if cath[0] <= t < cath[1] else 0.0,
+                     VDDL if anod[0] <= t < anod[1] else 0.0,
+                     VDDL))
+    return rows
+
+
+HEADER = ["time", "i_load", "cath", "anout", "vddl"]
+
+
+def test_pulse_known_charges(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(i_anod=300e-6))
+    result = figures(measure.pulse(str(tmp_path)))
+    assert result["qc_nc"] == pytest.approx(31.0, rel=2e-3)
+    assert result["qa_nc"] == pytest.approx(30.0, rel=2e-3)
+    assert result["imb_pct"] == pytest.approx(100 * (31 - 30) / 31, abs=0.02)
+    assert result["i_cath_ua"] == pytest.approx(310, rel=1e-3)
+
+
+def test_pulse_imbalance_sign(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(i_anod=320e-6))
+    assert figures(measure.pulse(str(tmp_path)))["imb_pct"] == pytest.approx(-100 / 31, abs=0.02)
+
+
+def test_pulse_settling(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.4e-6))
+    settle = figures(measure.pulse(str(tmp_path)))["settle_us"]
+    assert settle == pytest.approx(0.4 * math.log(100), abs=0.02)
+
+
+def test_pulse_swapped_phases_fail(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(swap=True))
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(str(tmp_path))
+
+
+def test_pulse_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(str(tmp_path))
+    path = write(tmp_path, "pulse.dat", HEADER, pulse_rows()[:50])
+    with open(path, "a") as handle:
+        handle.write("1e-3 nan 0 0 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(str(tmp_path))
+    write(tmp_path, "pulse.dat", ["time", "i_load", "cath"], [(0, 0, 0), (1, 0, 0)])
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(str(tmp_path))
+
+
+def dnl_rows(big_step_code=16, extra=0.3):
+    current = 0.0
+    rows = [(0, 0.0)]
+    for code in range(1, 32):
+        current += 10e-6 * (1 + (extra if code == big_step_code else 0.0))
+        rows.append((code, current))
+    return rows
+
+
+def test_dnl_known_step(tmp_path):
+    write(tmp_path, "dnl.dat", ["code", "i_sink"], dnl_rows())
+    result = figures(measure.dnl(str(tmp_path)))
+    lsb = (31 + 0.3) / 31
+    assert result["dnl_lsb"] == pytest.approx((1.3 - lsb) / lsb, rel=1e-6)
+    assert result["dnl_worst_code"] == 16
+
+
+def test_dnl_worst_either_sign(tmp_path):
+    rows = dnl_rows(big_step_code=5, extra=0.2)
+    rows = [(c, i - (4e-6 if c >= 20 else 0.0)) for c, i in rows]
+    write(tmp_path, "dnl.dat", ["code", "i_sink"], rows)
+    result = figures(measure.dnl(str(tmp_path)))
+    assert result["dnl_worst_code"] == 20
+    rows = dnl_rows(big_step_code=20, extra=0.2)
+    rows = [(c, i - (4e-6 if 5 <= c else 0.0)) for c, i in rows]
+    write(tmp_path, "dnl.dat", ["code", "i_sink"], rows)
+    assert figures(measure.dnl(str(tmp_path)))["dnl_worst_code"] == 5
+
+
+def test_dnl_missing_code(tmp_path):
+    write(tmp_path, "dnl.dat", ["code", "i_sink"], dnl_rows()[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(str(tmp_path))
+    write(tmp_path, "dnl.dat", ["code", "i_sink"], dnl_rows() + [(3, 1e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(str(tmp_path))
+
+
+def compliance_rows(sink_low, source_high):
+    return [(0, -1, 310e-6 * (1 + sink_low)), (0, 0, 310e-6), (0, 1, 310e-6),
+            (1, -1, -310e-6), (1, 0, -310e-6), (1, 1, -310e-6 * (1 + source_high))]
+
+
+def test_compliance_worst_both_orders(tmp_path):
+    write(tmp_path, "compliance.dat", ["phase", "point", "current"], compliance_rows(-0.02, 0.005))
+    assert figures(measure.compliance(str(tmp_path)))["err_pct"] == pytest.approx(2.0)
+    write(tmp_path, "compliance.dat", ["phase", "point", "current"], compliance_rows(0.005, -0.02))
+    result = figures(measure.compliance(str(tmp_path)))
+    assert result["err_pct"] == pytest.approx(2.0)
+    assert result["source_high_err_pct"] == pytest.approx(2.0)
+    assert result["sink_low_err_pct"] == pytest.approx(0.5)
+
+
+def test_compliance_missing_point(tmp_path):
+    write(tmp_path, "compliance.dat", ["phase", "point", "current"], compliance_rows(0, 0)[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.compliance(str(tmp_path))
+
+
+def wake_rows(stray_current=1e-9, first_scale=0.98):
+    rows = []
+    step = 0.05e-6
+    for k in range(int(200e-6 / step) + 1):
+        t = k * step
+        start = VDDL if 40e-6 <= t < 45e-6 or 100e-6 <= t < 105e-6 else 0.0
+        cath = VDDL if 50e-6 <= t < 60e-6 or 110e-6 <= t < 120e-6 else 0.0
+        current = stray_current if t < 40e-6 else 0.0
+        if 50e-6 <= t < 60e-6:
+            current = -310e-6 * first_scale
+        if 110e-6 <= t < 120e-6:
+            current = -310e-6
+        rows.append((t, current, start, cath, VDDL))
+    return rows
+
+
+def test_wake_known(tmp_path):
+    write(tmp_path, "wake.dat", ["time", "i_load", "start", "cath", "vddl"], wake_rows())
+    result = figures(measure.wake(str(tmp_path)))
+    assert result["err_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert result["stray_pc"] == pytest.approx(40e-6 * 1e-9 * 1e12, rel=1e-3)
+
+
+def test_wake_stray_counts_both_signs(tmp_path):
+    rows = wake_rows(stray_current=0.0)
+    rows = [(t, (1e-9 if t < 20e-6 else -1e-9) if t < 40e-6 else i, s, c, v) for t, i, s, c, v in rows]
+    write(tmp_path, "wake.dat", ["time", "i_load", "start", "cath", "vddl"], rows)
+    assert figures(measure.wake(str(tmp_path)))["stray_pc"] == pytest.approx(0.04, rel=1e-2)
+
+
+def test_wake_one_pulse_fails(tmp_path):
+    rows = [(t, i, s, c if t < 80e-6 else 0.0, v) for t, i, s, c, v in wake_rows()]
+    write(tmp_path, "wake.dat", ["time", "i_load", "start", "cath", "vddl"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(str(tmp_path))
+
+
+def test_abort_known(tmp_path):
+    rows = []
+    for k in range(3001):
+        t = k * 1e-6
+        en = 0.0 if 100e-6 <= t < 102e-6 else VDDL
+        vdiff = 0.3 * math.exp(-max(t - 100e-6, 0) / 100e-6)
+        velec = 1.5 + vdiff - (0.62 if 1500e-6 <= t < 1600e-6 else 0.0)
+        rows.append((t, velec, vdiff, en, VDDL))
+    write(tmp_path, "abort.dat", ["time", "elec", "elec_ret", "en", "vddl"], rows)
+    result = figures(measure.abort(str(tmp_path)))
+    assert result["resid_mv"] == pytest.approx(300 * math.exp(-10), rel=1e-2)
+    assert result["elec_min_v"] == pytest.approx(1.5 - 0.62, abs=1e-3)
+
+
+def test_collapse_known(tmp_path):
+    rows = []
+    for k in range(20001):
+        t = k * 0.1e-6
+        vddl = VDDL if t < 100e-6 else max(0.0, VDDL - (t - 100e-6) / 5e-6 * VDDL)
+        current = -310e-6 if t < 104e-6 else 0.0
+        rows.append((t, current, 0.0, vddl))
+    write(tmp_path, "collapse.dat", ["time", "i_load", "elec_ret", "vddl"], rows)
+    trip = 100e-6 + (VDDL - 1.2) / VDDL * 5e-6
+    result = figures(measure.collapse(str(tmp_path)))
+    assert result["late_pc"] == pytest.approx(310e-6 * (103.95e-6 - trip) * 1e12, rel=2e-3)
+
+
+def test_supply_larger_window_both_orders(tmp_path):
+    for cath_current, idle_current, expected in ((60e-6, 50e-6, 60), (50e-6, 70e-6, 70)):
+        rows = []
+        for k in range(3001):
+            t = k * 0.1e-6
+            in_cath = 1.0 if 100e-6 <= t < 150e-6 else 0.0
+            in_idle = 1.0 if 200e-6 <= t < 250e-6 else 0.0
+            current = cath_current if in_cath else idle_current if in_idle else 1e-3
+            rows.append((t, current, in_cath, in_idle))
+        write(tmp_path, "supply.dat", ["time", "i_supply", "in_cath", "in_idle"], rows)
+        assert figures(measure.supply(str(tmp_path)))["active_ua"] == pytest.approx(expected, rel=0.05)
+
+
+def test_command_line_fails_without_data(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "pulse",
+                             "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
