@@ -348,25 +348,31 @@ def clockstop(directory):
 
 
 def supply(directory):
-    """Larger of the CATH and IDLE averages of I(vddh) + I(vddl).
+    """Larger of the IDLE and CATH averages of I(vddh) + I(vddl).
 
-    The deck writes i_supply (the sum, drawn from the supplies) with flags for
-    the two windows; each window must be present.
+    IDLE is averaged over the 10 us that end 0.5 us before the start edge (the
+    deck places the start after WAKE), CATH from 20 us after its edge to 10 us
+    before its end.
     """
-    time, current, cath, idle = read_table(
-        os.path.join(directory, "supply.dat"), ["time", "i_supply", "in_cath", "in_idle"])
+    time, current, cath, start, vddl = read_table(
+        os.path.join(directory, "supply.dat"), ["time", "i_supply", "cath", "start", "vddl"])
     check_time(time)
-    averages = {}
-    for name, flag in (("cath", cath), ("idle", idle)):
-        rises = edges(time, flag, 0.5, True)
-        falls = edges(time, flag, 0.5, False)
-        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-            raise MeasureError(f"{name} window not found once")
-        averages[name] = mean(time, current, rises[0], falls[0])
+    threshold = 0.5 * max(vddl)
+    start_rise = one_edge(time, start, threshold, True, "start")
+    cath_rise = one_edge(time, cath, threshold, True, "cath")
+    cath_fall = one_edge(time, cath, threshold, False, "cath")
+    if not start_rise < cath_rise < cath_fall:
+        raise MeasureError("start, cathodic edges out of order")
+    if start_rise - 10.5e-6 < time[0]:
+        raise MeasureError("the record starts less than 10.5 us before the start")
+    if cath_fall - cath_rise < 40e-6:
+        raise MeasureError("the cathodic phase is shorter than 40 us")
+    idle = mean(time, current, start_rise - 10.5e-6, start_rise - 0.5e-6)
+    during = mean(time, current, cath_rise + 20e-6, cath_fall - 10e-6)
     return [
-        ("active_ua", max(averages.values()) * 1e6),
-        ("cath_ua", averages["cath"] * 1e6),
-        ("idle_ua", averages["idle"] * 1e6),
+        ("active_ua", max(idle, during) * 1e6),
+        ("cath_ua", during * 1e6),
+        ("idle_ua", idle * 1e6),
     ]
 
 

@@ -221,12 +221,19 @@ def test_supply_larger_window_both_orders(tmp_path):
         rows = []
         for k in range(3001):
             t = k * 0.1e-6
-            in_cath = 1.0 if 100e-6 <= t < 150e-6 else 0.0
-            in_idle = 1.0 if 200e-6 <= t < 250e-6 else 0.0
-            current = cath_current if in_cath else idle_current if in_idle else 1e-3
-            rows.append((t, current, in_cath, in_idle))
-        write(tmp_path, "supply.dat", ["time", "i_supply", "in_cath", "in_idle"], rows)
-        assert figures(measure.supply(str(tmp_path)))["active_ua"] == pytest.approx(expected, rel=0.05)
+            start = VDDL if 100e-6 <= t < 103e-6 else 0.0
+            cath = VDDL if 110e-6 <= t < 210e-6 else 0.0
+            current = cath_current if cath else idle_current if t < 100e-6 else 1e-3
+            rows.append((t, current, cath, start, VDDL))
+        write(tmp_path, "supply.dat", ["time", "i_supply", "cath", "start", "vddl"], rows)
+        assert figures(measure.supply(str(tmp_path)))["active_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_missing_phase(tmp_path):
+    rows = [(k * 0.1e-6, 1e-6, 0.0, VDDL if k > 200 else 0.0, VDDL) for k in range(3001)]
+    write(tmp_path, "supply.dat", ["time", "i_supply", "cath", "start", "vddl"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.supply(str(tmp_path))
 
 
 def test_command_line_fails_without_data(tmp_path):

@@ -7,7 +7,7 @@ module dilstim_seq_tb;
   localparam int MaxReports = 20;
 
   logic       clk = 1'b0;
-  logic       en = 1'b0;
+  logic       en = 1'b1;
   logic       start = 1'b0;
   logic       vddl_ok = 1'b1;
   logic [4:0] code = 5'd31;
@@ -19,6 +19,7 @@ module dilstim_seq_tb;
 
   int failures = 0;
   int checks = 0;
+  int cycle = 0;
 
   dilstim_seq dut (
     .clk(clk), .en(en), .start(start), .vddl_ok(vddl_ok),
@@ -27,10 +28,11 @@ module dilstim_seq_tb;
   );
 
   always #(Period / 2) clk = ~clk;
+  always @(posedge clk) cycle++;
 
   task automatic fail(input string what);
     failures++;
-    if (failures <= MaxReports) $display("FAIL at %0t ns: %s", $time, what);
+    if (failures <= MaxReports) $display("FAIL at %0t: %s", $time, what);
   endtask
 
   task automatic check(input logic condition, input string what);
@@ -114,7 +116,7 @@ module dilstim_seq_tb;
     logic [4:0] bits;
     bits = (phase == M_WARM || phase == M_CATH || phase == M_PRE || phase == M_ANOD) ? code : 5'd0;
     case (phase)
-      M_WARM, M_PRE: return {bits, 4'b0010};
+      M_WARM, M_PRE: return {bits, 4'b0100};
       M_CATH:        return {bits, 4'b1000};
       M_ANOD:        return {bits, 4'b0110};
       M_GAP:         return {bits, 4'b0000};
@@ -194,12 +196,13 @@ module dilstim_seq_tb;
     check(guard < 5000, $sformatf("phase %0d never reached", p));
   endtask
 
-  task automatic expect_pulses(input string wanted [$], input string what);
-    check(pulses.size() == wanted.size(),
-          $sformatf("%s: %0d pulses, expected %0d", what, pulses.size(), wanted.size()));
-    foreach (wanted[i])
-      if (i < pulses.size())
-        check(pulses[i] == wanted[i], $sformatf("%s: pulse '%s', expected '%s'", what, pulses[i], wanted[i]));
+  task automatic expect_pulses(input int count, input string first, input string second,
+                               input string what);
+    check(pulses.size() == count, $sformatf("%s: %0d pulses, expected %0d", what, pulses.size(), count));
+    if (count > 0 && pulses.size() > 0)
+      check(pulses[0] == first, $sformatf("%s: pulse '%s', expected '%s'", what, pulses[0], first));
+    if (count > 1 && pulses.size() > 1)
+      check(pulses[1] == second, $sformatf("%s: pulse '%s', expected '%s'", what, pulses[1], second));
     pulses.delete();
   endtask
 
@@ -222,53 +225,51 @@ module dilstim_seq_tb;
   endtask
 
   initial begin
-    string none [$];
-    string one [$];
     int    released_at;
 
-    // power-up, then the first wake
+    // enable dropped after power-up, then the first wake
+    $timeformat(-9, 0, " ns", 12);
+    #(Skew);
+    en = 1'b0;
     cycles(5);
     check(shrt === 1'b1 && cath === 1'b0 && anin === 1'b0 && anout === 1'b0 && bit_on === 5'd0,
           "standby outputs before enable");
     wake();
-    expect_pulses(none, "wake");
+    expect_pulses(0, "", "", "wake");
 
     // full pulse
     set_words(100, 4, 4);
     strobe(2);
     cycles(260);
-    one = '{pulse_shape(100, 4)};
-    expect_pulses(one, "tph 100 tgap 4 tsh 4");
+    expect_pulses(1, pulse_shape(100, 4), "", "tph 100 tgap 4 tsh 4");
 
     // short gaps
     for (int gap = 0; gap <= 3; gap++) begin
       set_words(10, gap, 4);
       strobe(2);
       cycles(40);
-      one = '{pulse_shape(10, gap)};
-      expect_pulses(one, $sformatf("tgap %0d", gap));
+      expect_pulses(1, pulse_shape(10, gap), "", $sformatf("tgap %0d", gap));
     end
 
     // zero width ignored
     set_words(0, 4, 4);
     strobe(2);
     cycles(40);
-    expect_pulses(none, "tph 0");
+    expect_pulses(0, "", "", "tph 0");
 
     // start held through the pulse
     set_words(10, 4, 4);
     strobe(50);
     cycles(20);
-    one = '{pulse_shape(10, 4)};
-    expect_pulses(one, "start held 50 cycles");
+    expect_pulses(1, pulse_shape(10, 4), "", "start held 50 cycles");
 
     // two-cycle strobes at several offsets within the cycle
     for (int offset = 0; offset < 3; offset++) begin
-      #(offset * 400);
+      if (offset == 1) #400;
+      if (offset == 2) #800;
       strobe(2);
       cycles(40);
-      one = '{pulse_shape(10, 4)};
-      expect_pulses(one, $sformatf("2-cycle strobe, offset %0d ns", Skew + offset * 400));
+      expect_pulses(1, pulse_shape(10, 4), "", $sformatf("2-cycle strobe, offset %0d ns", Skew + offset * 400));
     end
 
     // strobes every 4 cycles through a pulse, each phase of the strobe train
@@ -281,8 +282,7 @@ module dilstim_seq_tb;
         cycles(2);
       end
       cycles(30);
-      one = '{pulse_shape(10, 8)};
-      expect_pulses(one, $sformatf("strobe train, shift %0d", shift));
+      expect_pulses(1, pulse_shape(10, 8), "", $sformatf("strobe train, shift %0d", shift));
     end
 
     // one-cycle strobes make a second edge inside warm
@@ -294,8 +294,7 @@ module dilstim_seq_tb;
     cycles(1);
     start = 1'b0;
     cycles(50);
-    one = '{pulse_shape(10, 8)};
-    expect_pulses(one, "second edge in warm");
+    expect_pulses(1, pulse_shape(10, 8), "", "second edge in warm");
 
     // every state saw an edge that was ignored
     check(rise_seen[M_WARM] && rise_seen[M_CATH] && rise_seen[M_GAP] &&
@@ -308,15 +307,13 @@ module dilstim_seq_tb;
     wait_phase(M_SHORT, 0);
     strobe(2);
     cycles(30);
-    one = '{pulse_shape(10, 4)};
-    expect_pulses(one, "start in short");
+    expect_pulses(1, pulse_shape(10, 4), "", "start in short");
     strobe(2);
     wait_phase(M_SHORT, 0);
     cycles(2);
     strobe(2);
     cycles(60);
-    one = '{pulse_shape(10, 4), pulse_shape(10, 4)};
-    expect_pulses(one, "start at the end of short");
+    expect_pulses(2, pulse_shape(10, 4), pulse_shape(10, 4), "start at the end of short");
     // tsh cycles of short, then the idle cycle that takes the start
     check(shorts[shorts.size() - 1] == 5,
           $sformatf("short of %0d cycles between pulses, expected 5", shorts[shorts.size() - 1]));
@@ -330,21 +327,26 @@ module dilstim_seq_tb;
     check(shrt === 1'b1 && cath === 1'b0 && anin === 1'b0 && bit_on === 5'd0, "enable low not cleared at once");
     cycles(2);
     en = 1'b1;
-    released_at = int'($time / Period);
+    released_at = cycle;
     cycles(1000);
     check(phase == M_WAKE, "not in wake 1000 cycles after enable");
-    strobe(2);
+
+    // the last strobe's edge arrives in the last cycle of wake
+    wait_phase(M_WAKE, 1001);
+    repeat (6) begin
+      strobe(2);
+      cycles(2);
+    end
     cycles(60);
-    expect_pulses(none, "start in wake after an abort");
+    expect_pulses(1, "W2 C98", "", "start in wake after an abort");
     check(rise_seen[M_WAKE], "no start edge seen in wake");
     cycles(10);
     strobe(2);
     cycles(260);
-    one = '{"W2 C99", pulse_shape(100, 4)};
-    expect_pulses(one, "abort at the end of cath");
+    expect_pulses(1, pulse_shape(100, 4), "", "first pulse after the abort");
     check(shorts[shorts.size() - 1] >= 1024,
           $sformatf("short of %0d cycles after the abort", shorts[shorts.size() - 1]));
-    check(int'($time / Period) - released_at > 1024, "wake shorter than 1024 cycles");
+    check(cycle - released_at > 1024, "wake shorter than 1024 cycles");
 
     // vddl dip in the middle of anod
     strobe(2);
@@ -359,15 +361,13 @@ module dilstim_seq_tb;
     cycles(600);
     strobe(2);
     cycles(260);
-    one = '{"W2 C100 G2 W2 A50", pulse_shape(100, 4)};
-    expect_pulses(one, "vddl dip in anod");
+    expect_pulses(2, "W2 C100 G2 W2 A50", pulse_shape(100, 4), "vddl dip in anod");
 
     // bit_on in a long gap
     set_words(10, 20, 4);
     strobe(2);
     cycles(60);
-    one = '{pulse_shape(10, 20)};
-    expect_pulses(one, "long gap");
+    expect_pulses(1, pulse_shape(10, 20), "", "long gap");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -1,0 +1,44 @@
+clockstop: the clock stops 50 us into CATH with en high
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_sink.sp
+.include circuits/dilstim_bridge.sp
+.include circuits/dilstim_core.sp
+.include circuits/dilstim_analog.sp
+.include circuits/dilstim.sp
+.include benches/fixture.sp
+
+.param code=31 tph=100 tgap=4 tsh=4
+
+vddh vddh 0 {vdd}
+vddl vddl 0 {vddl}
+vret ret_src 0 {vdd/2}
+rret ret_src ret 10
+xload elec load_ret randles
+vmeter load_ret ret 0
+xref iref 0 ref_source
+vclk clk_raw 0 pulse(0 {vddl} 0.25u 5n 5n 0.495u 1u)
+bclk clk_src 0 v = v(clk_raw)*u(1095u - time)
+rclk clk_src clk 200
+cclk clk 0 100f
+ven en_src 0 {vddl}
+ren en_src en 200
+cen en 0 100f
+vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+rstart start_src start 200
+cstart start 0 100f
+
+xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmeter) v(clk) v(vddl)
+tran 50n 1300u 1030u 200n
+let i_load = i(vmeter)
+let clk = v(clk)
+let vddl = v(vddl)
+wrdata clockstop.dat i_load clk vddl
+.endc
+.end

@@ -1,0 +1,47 @@
+standby: en low with the clock running, supply current and the reference pin
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_sink.sp
+.include circuits/dilstim_bridge.sp
+.include circuits/dilstim_core.sp
+.include circuits/dilstim_analog.sp
+.include circuits/dilstim.sp
+.include benches/fixture.sp
+
+vddh vddh 0 {vdd}
+vddl vddl 0 {vddl}
+vret ret_src 0 {vdd/2}
+rret ret_src ret 10
+xload elec ret randles
+xref iref_src 0 ref_source
+viref iref_src iref 0
+vclk clk_src 0 pulse(0 {vddl} 0.25u 5n 5n 0.495u 1u)
+rclk clk_src clk 200
+cclk clk 0 100f
+ren en 0 200
+cen en 0 100f
+rstart start 0 200
+cstart start 0 100f
+
+xch iref elec ret clk en start vddh vddl 0 channel
+
+.control
+* a failed operating point would fall back to a transient one, so the current is read from a transient
+save i(vddh) i(vddl) i(viref) v(iref)
+tran 20n 40u 0 100n
+meas tran i_high avg i(vddh) from=20u to=40u
+meas tran i_low avg i(vddl) from=20u to=40u
+meas tran i_ref avg i(viref) from=20u to=40u
+meas tran v_ref max v(iref) from=0 to=40u
+let standby = -(i_high + i_low)*1e6
+let high_ua = -i_high*1e6
+let low_ua = -i_low*1e6
+let ref_ua = i_ref*1e6
+echo "standby_ua = $&standby"
+echo "i_vddh_ua = $&high_ua"
+echo "i_vddl_ua = $&low_ua"
+echo "i_iref_ua = $&ref_ua"
+echo "v_iref_max = $&v_ref"
+.endc
+.end

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had
+only the requirements and the plan, each working concrete cases through it by
+hand. A second reading of the plan added cases S1 to S4. Every case that held is
+listed below with its fix and the bench or row that covers it. Rows named in
+the last column are in ``signoff/dilstim.toml`` or its locked limits; a row
+that is not met yet, or a part that is not built, stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The cross-coupled level shifters hold their state when both inputs are
+       low. With vddh up before vddl, or vddl collapsing 50 us into CATH, the
+       latches keep or power up in a driving state and 16 to 120 nC flow with
+       no anodic phase.
+     - high
+     - A vddl detector in the vddh domain forces en_h, the bit switches,
+       cath_h, anin_h and anout_h low and the short on while vddl is below
+       about 1.2 V.
+     - wake bench with vddl 20 us after vddh and the latches set by ``.ic``
+       to their driving states (row startup_stray); collapse bench (rows
+       collapse_charge and collapse_residual).
+   * - R2
+     - CI time. Stepping DNL codes by alterparam needs a reset for each code,
+       and every reset parses the kit's models again. The pulse bench runs 63
+       times.
+     - high
+     - The dnl bench changes its code sources with alter and runs one
+       operating point per code in one parse. Faults aim at rows without
+       mismatch samples on short benches.
+     - dnl bench; the CI log records each configuration's elapsed time; one
+       pulse run's time at ss_cold with mismatch is in the design notes.
+   * - R3
+     - Budgets written with gm/I of 6 /V for the mirror and 11 /V for the
+       units miss the stretch rows once the real overdrives are used.
+     - medium
+     - Mirror main devices of 6000 um2 a side, DAC units of 100 um2, gm/I
+       taken at the worst corner (see the error budget).
+     - match bench with 300 samples at tt and ss_cold, outside CI, against
+       gm/I times the kit's constant over sqrt(WL).
+   * - R4
+     - Breaking the booster loop with an inductor or one injection moves the
+       cascode gate's capacitance off the OTA output and reads a false margin.
+     - medium
+     - Tian's two-injection method through a 0 V source at the junction of
+       ota_out and casc_gate.
+     - booster bench (row booster_pm); small-step overshoot against the
+       margin at tt, code 31, outside CI.
+   * - R5
+     - The loop's second pole follows the cascode's gm, which is 11 to 18
+       times lower at code 1 than at code 31.
+     - medium
+     - The booster is compensated at code 1.
+     - booster bench at codes 1, 2 and 31 with both loads on every corner;
+       row settling_code1.
+   * - R6
+     - WARM and GAP drew 310 uA from vddh through the mirror input, which
+       neither exclusion of the supply row covers.
+     - medium
+     - DAC off in GAP except a 2-cycle PRE before ANOD, WARM cut to 2 cycles;
+       active_ua is the larger of the CATH and IDLE averages.
+     - supply bench (row active_current); the sequencer bench checks that
+       bit_on is low in GAP outside PRE.
+   * - R7
+     - In standby the reference still arrives at iref. Grounding it through
+       the bias hides 10 uA, and opening the path drives the pin above the
+       5.5 V gate rating.
+     - medium
+     - Standby keeps a path from iref to vss that draws nothing from vddh and
+       cuts every vddh branch.
+     - standby bench at 85 C on every corner, printing v(iref), i(iref),
+       I(vddh) and I(vddl) (row standby_current).
+   * - R8
+     - At ss, -20 C, 5.0 V and vddl 1.62 V a shifter needs a pull-down to
+       pull-up ratio of 7 to 11 to flip, and no bench switched one there.
+     - medium
+     - Shifters sized at that corner with twice the least ratio. The
+       compliance bench reaches each phase by a transient from the opposite
+       state.
+     - bridge bench at vddh 3.0 and 5.0 V and vddl 1.62 and 1.98 V on every
+       corner (rows bridge_flip and bridge_skew).
+   * - R9
+     - After en drops for 2 us at the end of CATH, a timed short leaves about
+       28 nC on the electrode.
+     - medium
+     - The short stays closed whenever no phase runs, and a start during
+       SHORT is ignored.
+     - abort bench (row abort_residual).
+   * - R10
+     - If clk stops 50 us into CATH, the registered outputs hold the phase and
+       about 120 nC flows.
+     - medium
+     - clk must run while en is high, as the datasheet states. An on-time
+       limit in the vddh domain is not designed yet.
+     - clockstop bench (row clock_stop), a listed miss.
+   * - R11
+     - Gating the clock with the en input makes the flow's report_checks from
+       that input never end.
+     - medium
+     - SKIP_REPORT_METRICS = 1, with slack from the flow script's own timing
+       runs.
+     - not built yet: the flow is on the pending list.
+   * - S1
+     - With en tied to vddl, en is never low while the logic has supply, so
+       the asynchronous clear never acts. The registers can power up in ANOD
+       and drive 79 nC before any start, and WAKE is skipped. A vddl dip with
+       en high does the same.
+     - high
+     - The sequencer is cleared whenever en is low or the bridge's vddl_ok is
+       low, so every power-up passes through STANDBY and WAKE.
+     - wake_tied bench (rows startup_tied and startup_tied_stray); the
+       sequencer bench's vddl_ok cases.
+   * - S2
+     - After an abort, a 16-cycle WAKE lets a start through about 20 us into a
+       short whose time constant is 100 us or more. The next CATH ends below
+       the 0.7 V compliance limit and repeated aborts build the offset up.
+     - high
+     - WAKE lasts 1024 cycles with the short closed, at least five time
+       constants of the short.
+     - abort bench with a second start (row abort_restart); the sequencer
+       bench's abort case.
+   * - S3
+     - Imbalance and DNL are held to their limits only on the schematic. A
+       drawn mirror with 3 ohm more source wiring on one side adds 0.85 % and
+       still passes DRC, LVS and every schematic row.
+     - high
+     - A configuration of kind analog for the drawn dilstim_core, running
+       pulse and dnl on the extracted core with wire resistance, under the
+       same limits.
+     - not built yet: the layout and its configuration are on the pending
+       list.
+   * - S4
+     - start was neither edge nor level, with no minimum width. A level
+       reading gives a second pulse for a long strobe, and plain sampling
+       loses a strobe shorter than a clock cycle.
+     - medium
+     - One pulse for each rising edge of start after its two-flop
+       synchroniser; start must be high and low for at least two clock cycles
+       each.
+     - sequencer bench: a strobe held for 50 cycles gives one pulse, and a
+       2-cycle strobe is caught.

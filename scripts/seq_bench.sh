@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# Sequencer testbench in Icarus and Verilator, reset test in Icarus.
+# Prints failures (both simulators added) and reset_unknown.
+set -u
+
+cd "$(dirname "$0")/.."
+work=${SIGNOFF_DIR:-build/seq}
+mkdir -p "$work"
+
+rtl=(rtl/dilstim_seq.sv rtl/dilstim_clock_gate.sv)
+bench=tests/seq/dilstim_seq_tb.sv
+reset_bench=tests/seq/dilstim_seq_reset_tb.sv
+
+die() {
+  echo "seq_bench: $*" >&2
+  exit 1
+}
+
+# value of the one line "name = N" in a log
+figure() {
+  local name=$1 log=$2 lines
+  lines=$(grep -E "^$name = [0-9]+$" "$log")
+  [ "$(printf '%s\n' "$lines" | grep -c .)" -eq 1 ] || die "no single '$name' line in $log"
+  printf '%s\n' "${lines##* }"
+}
+
+# icarus
+iverilog -g2012 -s dilstim_seq_tb -o "$work/seq_tb.vvp" "${rtl[@]}" "$bench" || die "iverilog failed"
+timeout 300 vvp -n "$work/seq_tb.vvp" > "$work/icarus.log" 2>&1 || die "vvp failed, see $work/icarus.log"
+icarus=$(figure failures "$work/icarus.log") || exit 1
+echo "icarus: $icarus failed of $(figure checks "$work/icarus.log") checks"
+
+# verilator
+timeout 600 verilator --binary --timing -j 2 -Mdir "$work/verilator" --top-module dilstim_seq_tb \
+  "${rtl[@]}" "$bench" > "$work/verilator_build.log" 2>&1 || die "verilator failed, see $work/verilator_build.log"
+timeout 300 "$work/verilator/Vdilstim_seq_tb" > "$work/verilator.log" 2>&1 || die "verilated bench failed, see $work/verilator.log"
+verilated=$(figure failures "$work/verilator.log") || exit 1
+echo "verilator: $verilated failed of $(figure checks "$work/verilator.log") checks"
+
+# reset test, icarus only because it looks for x and z
+iverilog -g2012 -s dilstim_seq_reset_tb -o "$work/seq_reset_tb.vvp" "${rtl[@]}" "$reset_bench" || die "iverilog failed on the reset test"
+timeout 300 vvp -n "$work/seq_reset_tb.vvp" > "$work/reset.log" 2>&1 || die "vvp failed, see $work/reset.log"
+unknown=$(figure reset_unknown "$work/reset.log") || exit 1
+
+echo "failures = $((icarus + verilated))"
+echo "reset_unknown = $unknown"
