@@ -1,11 +1,12 @@
 booster loop gain of dilstim_analog by Tian's two-injection probe between ota_out and casc_gate
-.include ../circuits/dilstim_analog.sp
-.include ../circuits/dilstim_bias.sp
-.include ../circuits/dilstim_core.sp
-.include ../circuits/dilstim_dac.sp
-.include ../circuits/dilstim_mirror.sp
-.include ../circuits/dilstim_sink.sp
-.include ../circuits/dilstim_bridge.sp
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_sink.sp
+.include circuits/dilstim_bridge.sp
+.include circuits/dilstim_core.sp
+.include circuits/dilstim_analog.sp
+.include benches/fixture.sp
 
 .param vdd=3.0 vddl=1.8
 .csparam logic_high={vddl}
@@ -41,9 +42,7 @@ ren s_en en 1k
 cvddl_ok vddl_ok 0 10f
 
 * reference from its own supply
-vrefsup refsup 0 3.3
-iiref refsup iref 10u
-rirefout refsup iref 100meg
+xref iref 0 ref_source
 
 * Randles load, return at mid-rail
 * The inductor carries the phase current at the operating point, as the charging capacitor does

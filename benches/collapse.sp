@@ -18,9 +18,7 @@ rret ret_src ret 10
 xload elec load_ret randles
 vmeter load_ret ret 0
 xref iref 0 ref_source
-vclk clk_src 0 pulse(0 {vddl} 0.25u 5n 5n 0.495u 1u)
-rclk clk_src clk 200
-cclk clk 0 100f
+xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f

@@ -16,9 +16,7 @@ rret ret_src ret 10
 xload elec ret randles
 xref iref_src 0 ref_source
 viref iref_src iref 0
-vclk clk_src 0 pulse(0 {vddl} 0.25u 5n 5n 0.495u 1u)
-rclk clk_src clk 200
-cclk clk 0 100f
+xclk clk 0 clock_source
 ren en 0 200
 cen en 0 100f
 rstart start 0 200

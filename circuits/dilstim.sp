@@ -13,7 +13,8 @@ apins [%vd(tsh7 vss) %vd(tsh6 vss) %vd(tsh5 vss) %vd(tsh4 vss) %vd(tsh3 vss) %vd
 + [d_tsh7 d_tsh6 d_tsh5 d_tsh4 d_tsh3 d_tsh2 d_tsh1 d_tsh0 d_tgap7 d_tgap6 d_tgap5
 + d_tgap4 d_tgap3 d_tgap2 d_tgap1 d_tgap0 d_tph7 d_tph6 d_tph5 d_tph4 d_tph3 d_tph2
 + d_tph1 d_tph0 d_code4 d_code3 d_code2 d_code1 d_code0 d_vddl_ok d_start d_en d_clk] dilstim_pin_bridge
-.model dilstim_pin_bridge adc_bridge in_low={0.3*vddl} in_high={0.7*vddl}
+* one threshold: a band between two gives X, and Icarus takes 0 to X to 1 as two rising edges
+.model dilstim_pin_bridge adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
 
 * sequencer
 aseq [d_tsh7 d_tsh6 d_tsh5 d_tsh4 d_tsh3 d_tsh2 d_tsh1 d_tsh0 d_tgap7 d_tgap6 d_tgap5
