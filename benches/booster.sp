@@ -45,9 +45,9 @@ cvddl_ok vddl_ok 0 10f
 xref iref 0 ref_source
 
 * Randles load, return at mid-rail
-* The inductor carries the phase current at the operating point, as the charging capacitor does
-* mid-phase, and is open above a few hundred hertz. Without it the 10 Mohm leg alone would
-* take the sink out of compliance.
+* The inductor carries the phase current at the operating point, as the charging capacitor
+* does mid-phase, and is negligible against the capacitor above 100 Hz. Without it the
+* 10 Mohm leg alone would take the sink out of compliance.
 vret s_ret 0 {vdd/2}
 rret s_ret ret 10
 rseries elec randles 1k
@@ -64,16 +64,17 @@ save v(ota_out) v(casc_gate) i(vprobe)
 
 foreach state 1 2
   if $state = 1
+    set load = cathodic
     alter vcath dc = $&logic_high
     alter vanin dc = 0
   else
+    set load = mirror
     alter vcath dc = 0
     alter vanin dc = $&logic_high
   end
 
   foreach code 1 2 31
     let rest = $code
-    let level = 0
     foreach bit 0 1 2 3 4
       let level = (rest - 2*floor(rest/2))*logic_high
       alter vbit$bit dc = $&level
@@ -82,12 +83,12 @@ foreach state 1 2
 
     alter vprobe acmag = 1
     alter iprobe acmag = 0
-    ac dec 20 10 1g
+    ac dec 40 10 1g
     set voltage_run = $curplot
 
     alter vprobe acmag = 0
     alter iprobe acmag = 1
-    ac dec 20 10 1g
+    ac dec 40 10 1g
 
     * Tv from the voltage run, Ti from the current run, combined as Tian's return ratio
     let tv = -{$voltage_run}.v(ota_out)/{$voltage_run}.v(casc_gate)
@@ -99,6 +100,7 @@ foreach state 1 2
     meas ac ugf_hz when loop_mag=1 fall=1
     meas ac pm_deg find loop_phase when loop_mag=1 fall=1
     let ugf_mhz = ugf_hz/1e6
+    echo "$load load, code $code"
     echo "ugf_mhz = $&ugf_mhz"
   end
 end

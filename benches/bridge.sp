@@ -1,5 +1,5 @@
 bridge: every level shifter flipped both ways, flip count and delay skew
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/dilstim_bridge.sp
 
 .csparam vddh_level = {vdd}

@@ -59,11 +59,11 @@ xdut iref elec ret clk en start code0 code1 code2 code3 code4
 + tsh0 tsh1 tsh2 tsh3 tsh4 tsh5 tsh6 tsh7 vddh vddl vss dilstim
 .ends channel
 
-* 1 MHz vddl-level clock with 9 ns edges through 200 ohm into a 100 fF pin, stopped at time stop.
-* the edges come from a smooth expression because a pulse source sets four breakpoints
-* a cycle, which tripled the run time of the long benches
-.subckt clock_source clk vss stop=1
-bsrc src vss v = {vddl}*0.5*(1 + tanh(40*sin(6.283185307e6*(time - 0.25e-6))))*u({stop} - time)
+* 1 MHz vddl-level clock with 9 ns edges through 200 ohm into a 100 fF pin, running from
+* begin to stop. the edges come from a smooth expression because a pulse source sets four
+* breakpoints a cycle, which tripled the run time of the long benches
+.subckt clock_source clk vss begin=0 stop=1
+bsrc src vss v = {vddl}*0.5*(1 + tanh(40*sin(6.283185307e6*(time - 0.25e-6))))*u(time - {begin})*u({stop} - time)
 rsrc src clk 200
 cpin clk vss 100f
 .ends clock_source

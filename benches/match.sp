@@ -1,4 +1,8 @@
 dilstim match: mirror ratio and unit currents at full-scale code
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_core.sp
 
 vddh vddh 0 {vdd}
 

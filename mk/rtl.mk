@@ -6,11 +6,7 @@ SEQ_COSIM := rtl/dilstim_seq_cosim.sv
 
 .PHONY: rtl seq-test
 
-# plain ngspice lowercases the d_cosim argument $ROOT/build/rtl/dilstim_seq.vvp,
-# so a link under $root lets a deck run from the project root as well as under signoff
 rtl: build/rtl/dilstim_seq.vvp build/rtl/lint.stamp
-	mkdir -p '$$root/build/rtl'
-	ln -sfn ../../../build/rtl/dilstim_seq.vvp '$$root/build/rtl/dilstim_seq.vvp'
 
 build/rtl/dilstim_seq.vvp: $(SEQ_COSIM) $(SEQ_RTL)
 	mkdir -p build/rtl

@@ -1,21 +1,23 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
-// ngspice d_cosim wrapper with one input and one output vector, because
-// vlnggen reorders ports. The instance lists each vector's nodes MSB first.
+// ngspice d_cosim wrapper. The instance lists the nodes MSB first, filling the
+// ports in the order declared here. The Icarus shim carries at most 32 bits a
+// port, so the clock has a port of its own.
 module dilstim_seq_cosim (
-  input  logic [32:0] pins_in,
+  input  logic [31:0] pins_in,
+  input  logic        clk_in,
   output logic [8:0]  pins_out
 );
 
   dilstim_seq seq (
-    .tsh     (pins_in[32:25]),
-    .tgap    (pins_in[24:17]),
-    .tph     (pins_in[16:9]),
-    .code    (pins_in[8:4]),
-    .vddl_ok (pins_in[3]),
-    .start   (pins_in[2]),
-    .en      (pins_in[1]),
-    .clk     (pins_in[0]),
+    .tsh     (pins_in[31:24]),
+    .tgap    (pins_in[23:16]),
+    .tph     (pins_in[15:8]),
+    .code    (pins_in[7:3]),
+    .vddl_ok (pins_in[2]),
+    .start   (pins_in[1]),
+    .en      (pins_in[0]),
+    .clk     (clk_in),
     .shrt    (pins_out[8]),
     .anout   (pins_out[7]),
     .anin    (pins_out[6]),

@@ -1,0 +1,55 @@
+wake_tied: power-up from zero with en tied to vddl, vddh first, vddl 20 us later, then two starts, tph 10
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_sink.sp
+.include circuits/dilstim_bridge.sp
+.include circuits/dilstim_core.sp
+.include circuits/dilstim_analog.sp
+.include circuits/dilstim.sp
+.include benches/fixture.sp
+
+.param code=31 tph=10 tgap=4 tsh=4
+
+vddh vddh 0 pwl(0 0 10u {vdd})
+vddl vddl 0 pwl(0 0 30u 0 40u {vddl})
+vret ret_src 0 pwl(0 0 10u {vdd/2})
+rret ret_src ret 10
+xload elec load_ret randles
+vmeter load_ret ret 0
+xref iref 0 ref_source
+xclk clk 0 clock_source begin=30u
+* en tied to vddl
+ren vddl en 200
+cen en 0 100f
+vstart start_src 0 pwl(0 0 1100.37u 0 1100.375u {vddl} 1103.37u {vddl} 1103.375u 0
++ 1160.37u 0 1160.375u {vddl} 1163.37u {vddl} 1163.375u 0)
+rstart start_src start 200
+cstart start 0 100f
+
+xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
+
+* every level-shifter latch in its driving state: y carries the state, x its complement
+.ic v(xch.xdut.xana.xbridge.b0_y)={vdd} v(xch.xdut.xana.xbridge.b0_x)=0
+.ic v(xch.xdut.xana.xbridge.b1_y)={vdd} v(xch.xdut.xana.xbridge.b1_x)=0
+.ic v(xch.xdut.xana.xbridge.b2_y)={vdd} v(xch.xdut.xana.xbridge.b2_x)=0
+.ic v(xch.xdut.xana.xbridge.b3_y)={vdd} v(xch.xdut.xana.xbridge.b3_x)=0
+.ic v(xch.xdut.xana.xbridge.b4_y)={vdd} v(xch.xdut.xana.xbridge.b4_x)=0
+.ic v(xch.xdut.xana.xbridge.cath_y)={vdd} v(xch.xdut.xana.xbridge.cath_x)=0
+.ic v(xch.xdut.xana.xbridge.anin_y)={vdd} v(xch.xdut.xana.xbridge.anin_x)=0
+.ic v(xch.xdut.xana.xbridge.anout_y)={vdd} v(xch.xdut.xana.xbridge.anout_x)=0
+.ic v(xch.xdut.xana.xbridge.en_y)={vdd} v(xch.xdut.xana.xbridge.en_x)=0
+.ic v(xch.xdut.xana.xbridge.shrt_y)=0 v(xch.xdut.xana.xbridge.shrt_x)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmeter) v(start) v(xch.xdut.cath) v(vddl)
+tran 20n 1200u 0 100n uic
+let i_load = i(vmeter)
+let start = v(start)
+let cath = v(xch.xdut.cath)
+let vddl = v(vddl)
+wrdata wake.dat i_load start cath vddl
+.endc
+.end
