@@ -90,7 +90,7 @@ foreach state 1 2
     alter iprobe acmag = 1
     ac dec 40 10 1g
 
-    * Tv from the voltage run, Ti from the current run, combined as Tian's return ratio
+    * tian begin: tv from the voltage run, ti from the current run, combined as the return ratio
     let tv = -{$voltage_run}.v(ota_out)/{$voltage_run}.v(casc_gate)
     let ifwd = -i(vprobe)
     let ti = (1 - ifwd)/ifwd
@@ -99,6 +99,7 @@ foreach state 1 2
     let loop_phase = 180 + cph(loop)*180/pi
     meas ac ugf_hz when loop_mag=1 fall=1
     meas ac pm_deg find loop_phase when loop_mag=1 fall=1
+    * tian end
     let ugf_mhz = ugf_hz/1e6
     echo "$load load, code $code"
     echo "ugf_mhz = $&ugf_mhz"

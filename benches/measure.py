@@ -173,15 +173,19 @@ def pulse(directory):
     """Charges, imbalance and settling of one biphasic pulse.
 
     i_load is the current into the load (anodic positive). Each phase's charge is
-    taken from 1 us before its control edge to 1 us after the phase ends.
+    taken from 1 us before its control edge to 1 us after the phase ends. anin
+    marks PRE, which ends the gap.
     Settling is taken after all four phase edges, within 1 % of the phase current
     of the value that follows the edge.
     """
-    time, current, cath, anout, vddl = read_table(
-        os.path.join(directory, "pulse.dat"), ["time", "i_load", "cath", "anout", "vddl"])
+    time, current, cath, anin, anout, vddl = read_table(
+        os.path.join(directory, "pulse.dat"), ["time", "i_load", "cath", "anin", "anout", "vddl"])
     check_time(time)
     threshold = 0.5 * max(vddl)
     cath_rise, cath_fall, anout_rise, anout_fall = phase_windows(time, cath, anout, threshold)
+    pre = [t for t in edges(time, anin, threshold, True) if cath_fall <= t <= anout_rise]
+    if len(pre) != 1:
+        raise MeasureError(f"{len(pre)} rising edges of anin between the phases, expected 1")
     guard = 1e-6
     if cath_rise - guard < time[0] or anout_fall + guard > time[-1]:
         raise MeasureError("the record does not cover the pulse")
@@ -199,9 +203,14 @@ def pulse(directory):
     i_anod = mean(time, current, anout_fall - tail, anout_fall)
     # the anodic phase ends into the short, whose discharge of the residue is the settled value
     i_short = mean(time, current, anout_fall + 3 * tail, anout_fall + 4 * tail)
+    # the cathodic phase ends into the gap, whose end switches the DAC into the mirror input
+    # and couples a glitch into the open electrode: its current must have settled by then
+    gap_end = pre[0] - 50e-9
+    if abs(interpolate(time, current, gap_end)) > 0.01 * abs(i_cath):
+        raise MeasureError("the current did not settle within the gap")
     settle = [
         settle_time(time, current, cath_rise, cath_fall - tail, i_cath, 0.01 * abs(i_cath)),
-        settle_time(time, current, cath_fall, anout_rise, 0.0, 0.01 * abs(i_cath)),
+        settle_time(time, current, cath_fall, gap_end, 0.0, 0.01 * abs(i_cath)),
         settle_time(time, current, anout_rise, anout_fall - tail, i_anod, 0.01 * abs(i_anod)),
         settle_time(time, current, anout_fall, anout_fall + 4 * tail, i_short, 0.01 * abs(i_anod)),
     ]
@@ -212,6 +221,8 @@ def pulse(directory):
         ("settle_us", max(settle) * 1e6),
         ("i_cath_ua", -i_cath * 1e6),
         ("i_anod_ua", i_anod * 1e6),
+        ("cath_us", (cath_fall - cath_rise) * 1e6),
+        ("anod_us", (anout_fall - anout_rise) * 1e6),
     ]
 
 
@@ -320,7 +331,11 @@ def abort(directory):
 
 
 def collapse(directory):
-    """Charge through the electrode once vddl has fallen below 1.2 V, and the residual 1 ms later."""
+    """Cathodic charge once vddl has fallen below 1.2 V, and the residual 1 ms later.
+
+    Only current of the cathodic sign counts: the short's return of the charge
+    delivered before the collapse flows the other way and is wanted.
+    """
     time, current, vdiff, vddl = read_table(
         os.path.join(directory, "collapse.dat"), ["time", "i_load", "elec_ret", "vddl"])
     check_time(time)
@@ -330,7 +345,7 @@ def collapse(directory):
     if trip[0] + 1e-3 > time[-1]:
         raise MeasureError("the record ends before 1 ms after the collapse")
     return [
-        ("late_pc", integrate_abs(time, current, trip[0], time[-1]) * 1e12),
+        ("late_pc", -integrate(time, current, trip[0], time[-1], lambda v: min(v, 0.0)) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, trip[0] + 1e-3)) * 1e3),
     ]
 

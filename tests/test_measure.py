@@ -25,7 +25,7 @@ def figures(result):
     return dict(result)
 
 
-def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False):
+def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0):
     """A pulse on a 10 ns grid: cathodic 10..110 us, anodic 114..214 us."""
     rows = []
     cath = (10e-6, 110e-6)
@@ -44,14 +44,18 @@ def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False):
             current = i_anod * (1 - math.exp(-(t - anod[0]) / tau))
         elif anod[1] <= t:
             current = i_anod * math.exp(-(t - anod[1]) / tau)
+        if glitch and cath[1] + 2e-6 <= t < cath[1] + 2.02e-6:
+            current += glitch
+        pre = cath[1] + 2e-6 <= t < anod[0] or anod[0] <= t < anod[1]
         rows.append((t, current,
                      VDDL if cath[0] <= t < cath[1] else 0.0,
+                     VDDL if pre else 0.0,
                      VDDL if anod[0] <= t < anod[1] else 0.0,
                      VDDL))
     return rows
 
 
-HEADER = ["time", "i_load", "cath", "anout", "vddl"]
+HEADER = ["time", "i_load", "cath", "anin", "anout", "vddl"]
 
 
 def test_pulse_known_charges(tmp_path):
@@ -74,6 +78,17 @@ def test_pulse_settling(tmp_path):
     assert settle == pytest.approx(0.4 * math.log(100), abs=0.02)
 
 
+def test_pulse_gap_glitch_is_not_settling(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(i_cath=-10e-6, i_anod=10e-6, glitch=0.3e-6))
+    assert figures(measure.pulse(str(tmp_path)))["settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.02)
+
+
+def test_pulse_unsettled_gap_fails(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.6e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(str(tmp_path))
+
+
 def test_pulse_swapped_phases_fail(tmp_path):
     write(tmp_path, "pulse.dat", HEADER, pulse_rows(swap=True))
     with pytest.raises(measure.MeasureError):
@@ -85,7 +100,7 @@ def test_pulse_missing_and_garbled(tmp_path):
         measure.pulse(str(tmp_path))
     path = write(tmp_path, "pulse.dat", HEADER, pulse_rows()[:50])
     with open(path, "a") as handle:
-        handle.write("1e-3 nan 0 0 1.8\n")
+        handle.write("1e-3 nan 0 0 0 1.8\n")
     with pytest.raises(measure.MeasureError):
         measure.pulse(str(tmp_path))
     write(tmp_path, "pulse.dat", ["time", "i_load", "cath"], [(0, 0, 0), (1, 0, 0)])
@@ -208,7 +223,7 @@ def test_collapse_known(tmp_path):
     for k in range(20001):
         t = k * 0.1e-6
         vddl = VDDL if t < 100e-6 else max(0.0, VDDL - (t - 100e-6) / 5e-6 * VDDL)
-        current = -310e-6 if t < 104e-6 else 0.0
+        current = -310e-6 if t < 104e-6 else 20e-6 * math.exp(-(t - 104e-6) / 100e-6)
         rows.append((t, current, 0.0, vddl))
     write(tmp_path, "collapse.dat", ["time", "i_load", "elec_ret", "vddl"], rows)
     trip = 100e-6 + (VDDL - 1.2) / VDDL * 5e-6

@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each note records a failure met while the channel was designed, with its cause
+and its fix. Figures are from schematic simulations unless a note says
+otherwise.
+
+Sequencer and co-simulation
+---------------------------
+
+Clock counted twice
+   With pin bridges that report unknown between 30 % and 70 % of vddl, Icarus
+   took every clock edge through 0, X and 1 as two rising edges, and a tph of
+   100 gave a 50 us phase. The pin bridges now have one threshold at half of
+   vddl.
+
+A 33-bit port lost its top bit
+   The Icarus shim of d_cosim carries at most 32 bits in one port, so the top
+   bit of tsh stayed at z and the counter went to X on entering SHORT. The
+   first pulse of a bench still passed, and only a second start showed the
+   fault. The wrapper now gives the clock a port of its own.
+
+Time reversal reported by the shim
+   A rejected time step made the shim print a time-reversal error, which voids
+   a run, whenever the step went back by more than the Verilog precision of
+   1 ps. The precision is now 1 ns, the same as the unit.
+
+Vector order
+   d_cosim maps each vector's nodes MSB first. A palindromic test code hid a
+   reversed order, so the top-level tests use words that are not palindromes.
+
+Clear never fired in Icarus
+   A variable initialised in its declaration gives no event at time zero, so
+   the asynchronous clear did not act and the outputs stayed X. The testbench
+   now drops en after 100 ns, and the reset test starts from X inputs.
+
+Simulator limits in the testbench
+   Icarus failed on a string-queue task argument, and Verilator refused a
+   computed delay and a width mismatch between ``$time`` and an integer. The
+   checks use fixed arguments, literal delays and a cycle counter.
+
+Run time
+   A pulse source for the clock sets four breakpoints a cycle. Over the
+   1024-cycle WAKE this made a pulse run take 3.9 minutes on one thread. The
+   benches' clock is now a smooth expression with 9 ns edges, and a pulse run
+   takes about one minute at tt.
+
+Bridge
+------
+
+Detector lagged a fast vddh ramp
+   The detector's pull-up is a stack of eight weak PMOS devices, which could
+   not follow a 10 us vddh ramp. With every latch powered up driving, 220 uA
+   flowed for about 5 us and the wake bench read 180 pC against 10 pC. A
+   200 fF MIM capacitor from vddh to the detector node now holds it up through
+   the ramp, and the wake bench reads 1.9 pC at tt.
+
+Detector pull-up drew microamperes
+   A long PMOS pull-up with its gate at vss drew microamperes even at the
+   longest modelled length. The pull-up is a PMOS stack gated by vddl.
+
+Detector too slow with a long stack
+   A 24-device stack met 0.1 uA at 5.0 V but loaded the detector node with its
+   own gate capacitance and released the switches about 2 us after vddl had
+   gone. Eight devices and a low-threshold first inverter are used, at about
+   0.2 uA from vddh at 5.0 V.
+
+No model for long devices
+   g5v0d10v5 devices longer than 20.2 um have no model bin ("could not find a
+   valid modelname"). Long devices are series stacks of L = 20 um.
+
+Sink
+----
+
+Low regulated output resistance
+   A 100/0.5 cascode with a 20/2 input pair gave 25 to 45 Mohm, because the
+   pair had too little drain voltage above saturation and the DAC's own output
+   resistance is only about 11 kohm at 310 uA. The cascode is 400/2, the pair
+   10/4 and the loads 4/8.
+
+Impact ionisation in the cascode
+   With more than about 2.5 V across it, the cascode's impact-ionisation
+   current (1.2 uA at 3.7 V, ss_cold) bypassed the regulation and the output
+   resistance fell to 0.3 Mohm. The cascode's bulk is tied to vsum in an
+   isolated p-well, so that current returns through the DAC.
+
+Margin lost with the bulk at the source
+   Without body effect the loop gain rose, and the well added capacitance on
+   vsum, so the margin at code 1 fell to 63 degrees at ff_hot. The
+   compensation capacitor grew from 20 by 20 um to 25 by 25 um.
+
+No model for wide devices
+   A pfet of W = 1400 um has no model bin. Every device is kept at 1000 um or
+   less, split into units.
+
+Bias, DAC and mirror
+--------------------
+
+Mirror main devices short of headroom
+   The triode top device of the vcp generator (8/3) was too strong and left
+   0.29 V across the main devices at ss_cold. At 5.5/3 they have 0.38 V.
+
+Standby current through vsref
+   A pull-down on vsref conducted 20 uA in standby through the replica
+   cascode, whose gate is tied to iref there, from vbp, which is pulled to
+   vddh. The pull-down was removed and vsref floats in standby.
+
+Mirror output resistance
+   80/1 cascodes gave 2.1 to 3.6 Mohm at the compliance end. They are now
+   160/1.
+
+Extra mirror current at 5.0 V
+   Cascodes of 1.2 to 2 um length fall in a model bin that adds up to 10 %
+   drain current at vddh 5.0 V with the output at 1.5 V. The cascodes are
+   1 um long.
+
+Bias kick at the mirror's turn-on
+   The 310 uA step into the mirror input pulled vcp down by 0.29 V and pushed
+   vsref up by 0.14 V. 1 pF on vcn and 2 pF from vcp to vddh hold both within
+   0.085 V, settled within 1 us.
+
+Simulation traps
+----------------
+
+* An ideal source holding the mirror output in a transient made its current
+  alternate between time steps. The block bench holds it through 150 ohm.
+* ngspice ``let`` vectors made after an analysis are lost at the next one. A
+  loop's vectors are made before the first analysis, or carried in ``set``
+  variables.
+* The kit's mismatch draws follow the order of the included files, so a
+  change of include order changes each seed's samples slightly.
+* A ``.param`` named ``ln`` collides with ngspice's logarithm function.
+* A failed ``.meas`` keeps its old value. The bridge bench computes no skew
+  when any shifter did not flip.
