@@ -51,9 +51,11 @@ Bridge
 Detector lagged a fast vddh ramp
    The detector's pull-up is a stack of eight weak PMOS devices, which could
    not follow a 10 us vddh ramp. With every latch powered up driving, 220 uA
-   flowed for about 5 us and the wake bench read 180 pC against 10 pC. A
-   200 fF MIM capacitor from vddh to the detector node now holds it up through
-   the ramp, and the wake bench reads 1.9 pC at tt.
+   flowed for about 5 us and the wake bench read 180 pC against 10 pC. A MIM
+   capacitor from vddh to the detector node now holds it up through the ramp.
+   At 200 fF it also slowed the detector when vddl collapses, and 1.2 nC
+   flowed after vddl fell through 1.2 V at ss_cold. At 50 fF the wake bench
+   reads 2.1 pC and the collapse bench 0.69 nC at ss_cold.
 
 Detector pull-up drew microamperes
    A long PMOS pull-up with its gate at vss drew microamperes even at the
