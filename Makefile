@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pulse check test signoff pending clean
+.PHONY: all pulse check test signoff clean
 
 all: pulse
 
@@ -24,11 +24,7 @@ signoff: rtl
 	  echo "== $$config: $$(( $$(date +%s) - start )) s elapsed"; \
 	done
 
-pending:
-	@echo "== signoff/pending"
-	@cat signoff/pending
-
-check: rtl seq-test test signoff pending
+check: rtl seq-test test signoff
 
 clean:
 	rm -rf build
