@@ -16,13 +16,14 @@ pulse: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and each one's elapsed time is printed, pass or fail
 signoff: rtl
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  $(SIGNOFF) run $$config || status=1; \
 	  echo "== $$config: $$(( $$(date +%s) - start )) s elapsed"; \
-	done
+	done; exit $$status
 
 check: rtl seq-test test signoff
 

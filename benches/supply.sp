@@ -1,4 +1,4 @@
-supply: enabled supply current in IDLE and in CATH, excluding the electrode current
+supply: enabled supply current in IDLE and in CATH, and the average over a pulse with tgap 255
 .include circuits/dilstim_bias.sp
 .include circuits/dilstim_dac.sp
 .include circuits/dilstim_mirror.sp
@@ -9,7 +9,7 @@ supply: enabled supply current in IDLE and in CATH, excluding the electrode curr
 .include circuits/dilstim.sp
 .include benches/fixture.sp
 
-.param code=31 tph=100 tgap=4 tsh=4
+.param code=31 tph=100 tgap=255 tsh=4
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -30,12 +30,13 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vddh) i(vddl) v(xch.xdut.cath) v(start) v(vddl)
-tran 20n 1150u 1020u 200n
+save i(vddh) i(vddl) v(xch.xdut.cath) v(xch.xdut.anout) v(start) v(vddl)
+tran 20n 1520u 1020u 200n
 let i_supply = -(i(vddh) + i(vddl))
 let cath = v(xch.xdut.cath)
+let anout = v(xch.xdut.anout)
 let start = v(start)
 let vddl = v(vddl)
-wrdata supply.dat i_supply cath start vddl
+wrdata supply.dat i_supply cath anout start vddl
 .endc
 .end
