@@ -45,16 +45,23 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - medium
      - Mirror main devices of 6000 um2 a side, DAC units of 100 um2, gm/I
        taken at the worst corner (see the error budget).
-     - match bench with 300 samples at tt and ss_cold, outside CI, against
-       gm/I times the kit's constant over sqrt(WL).
+     - match bench with seeds 1 to 300 at tt and ss_cold in plain ngspice,
+       outside CI: the mirror's sigma is 0.161 % and 0.174 %, 0.95 of gm/I
+       times the kit's constant over sqrt(WL), and the unit's 1.27 % and
+       1.44 %, 1.02 of it (see the error budget). The dnl bench with 300
+       samples is not run; the pending list holds it.
    * - R4
      - Breaking the booster loop with an inductor or one injection moves the
        cascode gate's capacitance off the OTA output and reads a false margin.
      - medium
      - Tian's two-injection method through a 0 V source at the junction of
        ota_out and casc_gate.
-     - booster bench (row booster_pm); small-step overshoot against the
-       margin at tt, code 31, outside CI.
+     - booster bench (row booster_pm). Outside CI at tt, code 31, the
+       overshoot of a 2 mV step on vsref (3.3 %) gives 67 degrees by the
+       second-order relation against the bench's 82 degrees, so the 5 degree
+       agreement holds only for loops degraded to 64 and 51 degrees. The
+       closed-loop AC margin agrees within 2.3 to 2.9 degrees in all three.
+       The difference is listed as a miss in the pending list.
    * - R5
      - The loop's second pole follows the cascode's gm, which is 11 to 18
        times lower at code 1 than at code 31.

@@ -25,24 +25,25 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst), the sizing is argued in
 
 ## Results
 
-Each figure comes from `signoff run signoff/dilstim.toml` (the CI run, every bench on the
-schematic with junction areas and estimated wire loads, at vddh 3.0 V unless stated). Nothing
-is drawn yet, so no figure is extracted, and the real-number model is not built, so no figure
-comes from a model. A mismatch figure is the mean plus or minus three sigma of 20 fixed-seed
-samples at each corner.
+Each figure comes from `signoff run signoff/dilstim.toml` as `.ci/run` runs it on a clean
+clone. Every bench runs on the schematic with junction areas and estimated wire loads, at
+vddh 3.0 V and code 31 unless stated, and the tool leaves the whole table in
+`build/signoff/dilstim/spec/table.md`. Nothing is drawn yet, so no figure is extracted, and
+the real-number model is not built, so no figure comes from a model. A mismatch figure is
+the mean plus or minus three sigma of 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Charge per phase, typical (qc_nc) | 29.45 to 32.55 nC | RESULT_QC | tt | schematic |
-| Charge imbalance, 3 sigma (imb_pct) | within 1.5 % (stretch 0.75 %) | RESULT_IMB | RESULT_IMB_CORNER | schematic, mismatch |
-| DNL, 3 sigma (dnl_lsb) | 0.5 LSB (stretch 0.25) | RESULT_DNL | RESULT_DNL_CORNER | schematic, mismatch |
-| Compliance, 0.7 V from either rail (err_pct) | 1 % | RESULT_COMPLIANCE | RESULT_COMPLIANCE_CORNER | schematic |
-| Settling 2 us after each phase edge (settle_us) | 2 us | RESULT_SETTLE | RESULT_SETTLE_CORNER | schematic |
-| Booster phase margin (pm_deg) | 55 deg | RESULT_PM | RESULT_PM_CORNER | schematic |
-| Active supply, 5.0 V (active_ua) | 120 uA | RESULT_ACTIVE | tt | schematic |
-| Standby, en low, 85 C (standby_ua) | 1 uA | RESULT_STANDBY | RESULT_STANDBY_CORNER | schematic |
-| First pulse after power-up (wake err_pct) | 1 % | RESULT_WAKE | RESULT_WAKE_CORNER | schematic |
-| Stray charge at power-up (stray_pc) | 10 pC | RESULT_STRAY | RESULT_STRAY_CORNER | schematic |
+| Charge per phase, typical (qc_nc) | 29.45 to 32.55 nC | 31.14 nC | tt | schematic |
+| Charge imbalance, 3 sigma (imb_pct) | within 1.5 % (stretch 0.75 %) | +0.46 % / -0.45 % | ss_cold | schematic, mismatch |
+| DNL, 3 sigma (dnl_lsb) | 0.5 LSB (stretch 0.25) | 0.131 LSB | ss_cold | schematic, mismatch |
+| Compliance, 0.7 V from either rail (err_pct) | 1 % | 0.052 % | ff_hot, 5.0 V | schematic |
+| Settling 2 us after each phase edge (settle_us) | 2 us | 1.09 us (0.80 us at code 1) | tt | schematic |
+| Booster phase margin (pm_deg) | 55 deg | 71.6 deg | ff_hot | schematic |
+| Active supply, 5.0 V (active_ua) | 120 uA | 36.9 uA | tt | schematic |
+| Standby, en low, 85 C (standby_ua) | 1 uA | 0.012 uA | ff_hot | schematic |
+| First pulse after power-up (wake err_pct) | 1 % | 0.019 % | ff_hot | schematic |
+| Stray charge at power-up (stray_pc) | 10 pC | 2.1 pC | ss_cold | schematic |
 | Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL |
 
 Not met or not built, and printed by CI from `signoff/pending`: the real-number model and its
