@@ -43,7 +43,16 @@ Run time
    A pulse source for the clock sets four breakpoints a cycle. Over the
    1024-cycle WAKE this made a pulse run take 3.9 minutes on one thread. The
    benches' clock is now a smooth expression with 9 ns edges, and a pulse run
-   takes about one minute at tt.
+   takes about one minute at tt. The pin bridge then saw the clock edges up to
+   75 ns late, which put 0.08 % of timing error into the imbalance. The pulse
+   bench adds a time point 1 ns after each clock edge where a phase can begin
+   or end, and both phases read 100.000 us.
+
+CI time
+   In the CI run of ``signoff run signoff/dilstim.toml`` on a clean clone, the
+   first ss_cold pulse run with mismatch took 78 s on one thread, with eight
+   runs sharing eight cores. The pulse runs at each corner took 67 to 87 s, and
+   the whole configuration took 1002 s, with the two planted faults.
 
 Bridge
 ------

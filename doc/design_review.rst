@@ -48,8 +48,9 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - match bench with seeds 1 to 300 at tt and ss_cold in plain ngspice,
        outside CI: the mirror's sigma is 0.161 % and 0.174 %, 0.95 of gm/I
        times the kit's constant over sqrt(WL), and the unit's 1.27 % and
-       1.44 %, 1.02 of it (see the error budget). The dnl bench with 300
-       samples is not run; the pending list holds it.
+       1.44 %, 1.02 of it. The dnl bench with 300 samples at tt and ss_cold,
+       outside CI, reads 0.122 and 0.139 LSB at three sigma (see the error
+       budget).
    * - R4
      - Breaking the booster loop with an inductor or one injection moves the
        cascode gate's capacitance off the OTA output and reads a false margin.

@@ -169,3 +169,10 @@ about 4 %, so the cascode pair's share of the mirror error is below what the run
 mean mirror error at vddh - 0.7 V is the systematic output-impedance term, since the output
 cascode is near its saturation edge there, and it is covered by the source output impedance
 bound.
+
+The dnl bench itself, with the whole analog channel held in the cathodic state and its codes
+stepped by alter, was also run with 300 mismatch samples outside CI
+(``signoff sim signoff/dilstim.toml dnl --corner tt --samples 300``, and the same at ss_cold,
+schematic). The largest |DNL| over all codes has a mean plus three sigma of 0.122 LSB at tt
+and 0.139 LSB at ss_cold, and the worst single sample reads 0.138 and 0.157 LSB. The LSB
+itself has a sigma of 0.92 % and 1.05 % of 10 uA.
