@@ -266,5 +266,5 @@ Limits of this release
 The following are not built yet and stand in ``signoff/pending``: the drawn
 core and its gradient step, a configuration of kind analog that holds imbalance
 and DNL on the extracted core with wire resistance, the real-number model, the
-sequencer's place-and-route flow, and three of the specification's planted
-faults. The clock-stop case is a listed miss.
+sequencer's place-and-route flow, and the planted faults in the layout and in
+a circuit figure of the model. The clock-stop case is a listed miss.

@@ -27,7 +27,8 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        cath_h, anin_h and anout_h low and the short on while vddl is below
        about 1.2 V.
      - wake bench with vddl 20 us after vddh and the latches set by ``.ic``
-       to their driving states (row startup_stray); collapse bench (rows
+       to their driving states (row startup_stray), which catches the planted
+       fault of a detector without its ramp capacitor; collapse bench (rows
        collapse_charge and collapse_residual).
    * - R2
      - CI time. Stepping DNL codes by alterparam needs a reset for each code,
@@ -68,8 +69,9 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        times lower at code 1 than at code 31.
      - medium
      - The booster is compensated at code 1.
-     - booster bench at codes 1, 2 and 31 with both loads on every corner;
-       row settling_code1.
+     - booster bench at codes 1, 2 and 31 with both loads on every corner,
+       which catches the planted fault of a compensation capacitor a tenth of
+       its side; row settling_code1.
    * - R6
      - WARM and GAP drew 310 uA from vddh through the mirror input, which
        neither exclusion of the supply row covers.
@@ -135,7 +137,7 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - WAKE lasts 1024 cycles with the short closed, at least five time
        constants of the short.
      - abort bench with a second start (row abort_restart); the sequencer
-       bench's abort case.
+       bench's abort case, which catches the planted fault of a 16-cycle WAKE.
    * - S3
      - Imbalance and DNL are held to their limits only on the schematic. A
        drawn mirror with 3 ohm more source wiring on one side adds 0.85 % and

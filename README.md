@@ -48,8 +48,10 @@ the mean plus or minus three sigma of 20 fixed-seed samples at each corner.
 
 Not met or not built, and printed by CI from `signoff/pending`: the real-number model and its
 agreement row, the sequencer's OpenROAD flow, the drawn core with its gradient step and its
-configuration of kind analog, three of the specification's planted faults, and the clock-stop
-case, which is a listed miss until an on-time limit exists.
+configuration of kind analog, the planted faults in the layout and in a circuit figure of the
+model, and the clock-stop case, which is a listed miss until an on-time limit exists. Three
+planted faults, in the booster's compensation, in the vddl detector and in the sequencer's
+WAKE, are caught by the run.
 
 ## Use
 
