@@ -143,3 +143,27 @@ Simulation traps
 * A ``.param`` named ``ln`` collides with ngspice's logarithm function.
 * A failed ``.meas`` keeps its old value. The bridge bench computes no skew
   when any shifter did not flip.
+
+Open shortfalls
+---------------
+
+These block targets of the budgets are missed by small margins. None is a row of
+the specification, and each is covered by a row that is met.
+
+* The sink's regulated output resistance is 83 Mohm at nsink 0.7 V at the fs
+  crossing at 85 C, against the budget's 100 Mohm (every main corner gives at
+  least 130 Mohm). An input pair of 12/8 reaches 109 Mohm but slows the idle
+  step at ss_cold from 1.1 to 1.75 us. The compliance row reads 0.05 % at worst.
+* The mirror's output resistance is 3.7 Mohm at ff_hot and 4.8 Mohm at tt with
+  its output at vddh - 0.7 V, against the budget's 5 Mohm, because its output
+  cascode has only 0.23 V there. The simulated change of ratio is 0.03 %, within
+  the budget's 0.05 % bound.
+* The vddl detector draws 0.18 to 0.26 uA from vddh at 5.0 V with vddl up,
+  against 0.1 uA, and releases at about 1.0 V with vddh at 3.0 V. The standby
+  row reads 0.012 uA at 85 C and 3.0 V.
+* vsref spans 0.229 V (ss_cold) to 0.309 V (ff_hot), slightly outside the
+  planned 0.25 to 0.30 V. The cascode keeps 0.34 V across it at the compliance
+  point.
+* At tt, code 31, the overshoot of a small step on vsref does not agree with
+  the booster bench's margin within 5 degrees; the pending list holds the
+  figures.
