@@ -25,8 +25,9 @@ def figures(result):
     return dict(result)
 
 
-def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0):
+def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0, tau_anod=None):
     """A pulse on a 10 ns grid: cathodic 10..110 us, anodic 114..214 us."""
+    tau_anod = tau if tau_anod is None else tau_anod
     rows = []
     cath = (10e-6, 110e-6)
     anod = (114e-6, 214e-6)
@@ -41,9 +42,9 @@ def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0
         elif cath[1] <= t < cath[1] + 2e-6:
             current = i_cath * math.exp(-(t - cath[1]) / tau)
         if anod[0] <= t < anod[1]:
-            current = i_anod * (1 - math.exp(-(t - anod[0]) / tau))
+            current = i_anod * (1 - math.exp(-(t - anod[0]) / tau_anod))
         elif anod[1] <= t:
-            current = i_anod * math.exp(-(t - anod[1]) / tau)
+            current = i_anod * math.exp(-(t - anod[1]) / tau_anod)
         if glitch and cath[1] + 2e-6 <= t < cath[1] + 2.02e-6:
             current += glitch
         pre = cath[1] + 2e-6 <= t < anod[0] or anod[0] <= t < anod[1]
@@ -76,6 +77,13 @@ def test_pulse_settling(tmp_path):
     write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.4e-6))
     settle = figures(measure.pulse(str(tmp_path)))["settle_us"]
     assert settle == pytest.approx(0.4 * math.log(100), abs=0.02)
+
+
+def test_pulse_settling_worst_phase_both_orders(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.1e-6, tau_anod=0.3e-6))
+    assert figures(measure.pulse(str(tmp_path)))["settle_us"] == pytest.approx(0.3 * math.log(100), abs=0.02)
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.3e-6, tau_anod=0.1e-6))
+    assert figures(measure.pulse(str(tmp_path)))["settle_us"] == pytest.approx(0.3 * math.log(100), abs=0.02)
 
 
 def test_pulse_gap_glitch_is_not_settling(tmp_path):
