@@ -137,16 +137,11 @@ def one_edge(time, value, threshold, rising, what):
 def last_outside(time, value, start, stop, target, band):
     """Last time in [start, stop] at which |value - target| exceeds band, or start."""
     last = start
-    previous = None
     for t, v in zip(time, value):
-        if t < start:
-            previous = (t, v)
-            continue
         if t > stop:
             break
-        if abs(v - target) > band:
+        if t >= start and abs(v - target) > band:
             last = t
-        previous = (t, v)
     return last
 
 
