@@ -141,6 +141,13 @@ Simulation traps
 * The kit's mismatch draws follow the order of the included files, so a
   change of include order changes each seed's samples slightly.
 * A ``.param`` named ``ln`` collides with ngspice's logarithm function.
+* The collapse bench first counted every charge after vddl fell, which took
+  in the short's wanted return of the charge delivered before the collapse
+  (18 nC). It counts cathodic charge only.
+* At code 1 the switch of the DAC into the mirror input at the end of the gap
+  couples a 0.26 uA spike of a few nanoseconds into the open electrode, which
+  read as settling of the cathodic edge (2.01 us). The cathodic edge is judged
+  up to 50 ns before PRE, and a current still unsettled there fails the run.
 * A failed ``.meas`` keeps its old value. The bridge bench computes no skew
   when any shifter did not flip.
 
