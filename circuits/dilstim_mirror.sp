@@ -120,7 +120,4 @@ xcd_r2c8 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=46.4 as=4
 xcd_r3cm1 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xcd_r3c8 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* estimated wire loads
-cw_xa xa vddh 20f
-cw_xb xb vddh 20f
 .ends dilstim_mirror

@@ -5,34 +5,63 @@ import sys
 from pathlib import Path
 
 # placement, row 0 at the bottom: digit k is a unit of bit k, S the spare
+# bits 2 to 4 have zero first moments and second moments in proportion to their counts, so
+# linear and quadratic gradients cancel in each of them. That leaves four slots whose |x|
+# are 3.5, 2.5, 1.5 and 0.5 pitches, so bit 1 cannot be point-symmetric: the LSB takes a
+# centre slot and bit 1 sits at (-0.5, 1.0) pitches from the centre on average.
 PLACEMENT = [
-    "34424344",
-    "41404332",
-    "2334S414",
-    "44342443",
+    "44234S34",
+    "34304442",
+    "12443443",
+    "43442314",
 ]
 
 UNIT_W, UNIT_L = 28, 3.6
 SWITCH_W, SWITCH_L = 2, 0.5
-WIRE_CAP = "2f"
+EXPECTED_COUNTS = {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "S": 1}
+MATCHED_BITS = "234"
+
+
+def moments(placement, key):
+    """Sums of x, y, x^2, y^2 and xy of one key's slots, in pitches about the array centre."""
+    rows, cols = len(placement), len(placement[0])
+    sums = [0.0] * 5
+    for r in range(rows):
+        for c in range(cols):
+            if placement[r][c] != key:
+                continue
+            x, y = c - (cols - 1) / 2, r - (rows - 1) / 2
+            for k, term in enumerate((x, y, x * x, y * y, x * y)):
+                sums[k] += term
+    return sums
 
 
 def check(placement):
     rows, cols = len(placement), len(placement[0])
+    if any(len(row) != cols for row in placement):
+        raise ValueError("placement rows differ in length")
     counts = {}
-    for r in range(rows):
-        for c in range(cols):
-            slot = placement[r][c]
+    for row in placement:
+        for slot in row:
             counts[slot] = counts.get(slot, 0) + 1
-            mirror = placement[rows - 1 - r][cols - 1 - c]
-            if slot in "1234" and mirror != slot:
-                raise ValueError(f"bit {slot} is not point-symmetric at row {r} column {c}")
-    expected = {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "S": 1}
-    if counts != expected:
-        raise ValueError(f"unit counts {counts}, expected {expected}")
-    centre = {placement[rows // 2 - 1][cols // 2 - 1], placement[rows // 2][cols // 2]}
-    if centre != {"0", "S"}:
-        raise ValueError("the LSB and the spare must take the two centre slots")
+    if counts != EXPECTED_COUNTS:
+        raise ValueError(f"unit counts {counts}, expected {EXPECTED_COUNTS}")
+
+    # the whole array's second moments per slot are what every matched bit must carry
+    everything = [sum(moments(placement, key)[k] for key in counts) / (rows * cols) for k in range(5)]
+    names = ("x", "y", "x^2", "y^2", "xy")
+    for key in MATCHED_BITS:
+        sums = moments(placement, key)
+        for k in range(5):
+            target = everything[k] * counts[key]
+            if abs(sums[k] - target) > 1e-9:
+                raise ValueError(f"bit {key}: sum of {names[k]} is {sums[k]:g}, {target:g} needed")
+
+    centre = {(rows // 2 - 1, cols // 2 - 1), (rows // 2, cols // 2),
+              (rows // 2 - 1, cols // 2), (rows // 2, cols // 2 - 1)}
+    lsb = [(r, c) for r in range(rows) for c in range(cols) if placement[r][c] == "0"]
+    if lsb[0] not in centre:
+        raise ValueError("the LSB must take a centre slot")
 
 
 def device(name, drain, gate, source, w, l):
@@ -50,7 +79,6 @@ def netlist(placement):
         ".subckt dilstim_dac vsum vbn b0 b1 b2 b3 b4 vss",
         f"* unit W/L {UNIT_W}/{UNIT_L} holds 0.12 to 0.16 V overdrive at 10 uA, 100 um2 for the dnl budget",
         f"* drain switch W/L {SWITCH_W}/{SWITCH_L} drops 13 mV at 10 uA and is repeated in the bias reference and replica",
-        f"* cw_ capacitors are estimated wire loads on the unit drains",
     ]
     groups = [("0", "b0", "lsb"), ("S", "vss", "spare, switch held off"),
               ("1", "b1", "bit 1"), ("2", "b2", "bit 2"), ("3", "b3", "bit 3"), ("4", "b4", "bit 4")]
@@ -64,7 +92,6 @@ def netlist(placement):
                 slot = f"r{r}c{c}"
                 lines.append(device(f"xu_{slot}", f"d_{slot}", "vbn", "vss", UNIT_W, UNIT_L))
                 lines.append(device(f"xs_{slot}", "vsum", gate, f"d_{slot}", SWITCH_W, SWITCH_L))
-                lines.append(f"cw_{slot} d_{slot} vss {WIRE_CAP}")
 
     lines.append("")
     lines.append("* dummy ring, off")
