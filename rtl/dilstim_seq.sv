@@ -38,6 +38,9 @@ module dilstim_seq (
   logic       run_n;
   logic [2:0] start_sync;
   logic       start_rise;
+  logic       accept;
+  logic [4:0] code_held, code_pulse;
+  logic [7:0] tph_held;
   logic       cath_next;
   logic       anin_next;
 
@@ -61,6 +64,20 @@ module dilstim_seq (
   end
 
   assign start_rise = start_sync[1] & ~start_sync[2];
+  assign accept = state == IDLE && start_rise && tph != '0;
+
+  // words held from the accepted start, so both phases use the same code and width
+  always_ff @(posedge gclk or posedge run_n) begin
+    if (run_n) begin
+      code_held <= '0;
+      tph_held  <= '0;
+    end else if (accept) begin
+      code_held <= code;
+      tph_held  <= tph;
+    end
+  end
+
+  assign code_pulse = accept ? code : code_held;
 
   // next state
   always_comb begin
@@ -78,7 +95,7 @@ module dilstim_seq (
 
       IDLE: begin
         count_next = count;
-        if (start_rise && tph != '0) begin
+        if (accept) begin
           state_next = WARM;
           count_next = 10'd1;
         end
@@ -87,7 +104,7 @@ module dilstim_seq (
       WARM:
         if (count == '0) begin
           state_next = CATH;
-          count_next = {2'b00, tph} - 10'd1;
+          count_next = {2'b00, tph_held} - 10'd1;
         end
 
       CATH:
@@ -110,7 +127,7 @@ module dilstim_seq (
       PRE:
         if (count == '0) begin
           state_next = ANOD;
-          count_next = {2'b00, tph} - 10'd1;
+          count_next = {2'b00, tph_held} - 10'd1;
         end
 
       ANOD:
@@ -149,7 +166,7 @@ module dilstim_seq (
     end else begin
       state  <= state_next;
       count  <= count_next;
-      bit_on <= (anin_next | cath_next) ? code : '0;
+      bit_on <= (anin_next | cath_next) ? code_pulse : '0;
       cath   <= cath_next;
       anin   <= anin_next;
       anout  <= state_next == ANOD;

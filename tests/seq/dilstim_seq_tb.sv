@@ -51,15 +51,17 @@ module dilstim_seq_tb;
   int         released = 0;
   logic [2:0] start_pipe = '0;
   logic [8:0] rise_seen = '0;
+  logic [4:0] held_code = '0;
+  logic [7:0] held_tph = '0;
 
   function automatic int phase_length(input phase_t p);
     case (p)
       M_WAKE:  return 1024;
       M_WARM:  return 2;
-      M_CATH:  return int'(tph);
+      M_CATH:  return int'(held_tph);
       M_GAP:   return (tgap > 2) ? int'(tgap) - 2 : 0;
       M_PRE:   return 2;
-      M_ANOD:  return int'(tph);
+      M_ANOD:  return int'(held_tph);
       M_SHORT: return int'(tsh);
       default: return 0;
     endcase
@@ -101,7 +103,12 @@ module dilstim_seq_tb;
     if (rise) rise_seen[phase] = 1'b1;
     case (phase)
       M_STANDBY: model_enter(M_WAKE);
-      M_IDLE:    if (rise && tph != 0) model_enter(M_WARM);
+      M_IDLE:
+        if (rise && tph != 0) begin
+          held_code = code;
+          held_tph = tph;
+          model_enter(M_WARM);
+        end
       default: begin
         elapsed++;
         if (elapsed >= phase_length(phase)) model_enter(phase_after(phase));
@@ -114,7 +121,7 @@ module dilstim_seq_tb;
 
   function automatic logic [8:0] expected_outputs();
     logic [4:0] bits;
-    bits = (phase == M_WARM || phase == M_CATH || phase == M_PRE || phase == M_ANOD) ? code : 5'd0;
+    bits = (phase == M_WARM || phase == M_CATH || phase == M_PRE || phase == M_ANOD) ? held_code : 5'd0;
     case (phase)
       M_WARM, M_PRE: return {bits, 4'b0100};
       M_CATH:        return {bits, 4'b1000};
@@ -142,10 +149,10 @@ module dilstim_seq_tb;
 
   function automatic string pattern_name();
     if (shrt && !cath && !anin && !anout && bit_on == 0) return "S";
-    if (!shrt && !cath && anin && !anout && bit_on == code) return "W";
-    if (!shrt && cath && !anin && !anout && bit_on == code) return "C";
+    if (!shrt && !cath && anin && !anout && bit_on == held_code) return "W";
+    if (!shrt && cath && !anin && !anout && bit_on == held_code) return "C";
     if (!shrt && !cath && !anin && !anout && bit_on == 0) return "G";
-    if (!shrt && !cath && anin && anout && bit_on == code) return "A";
+    if (!shrt && !cath && anin && anout && bit_on == held_code) return "A";
     return "?";
   endfunction
 
@@ -368,6 +375,33 @@ module dilstim_seq_tb;
     strobe(2);
     cycles(60);
     expect_pulses(1, pulse_shape(10, 20), "", "long gap");
+
+    // words rewritten during a pulse: both phases keep the words of the accepted start
+    code = 5'd31;
+    set_words(100, 6, 4);
+    strobe(2);
+    wait_phase(M_CATH, 40);
+    tph = 8'd60;
+    code = 5'd8;
+    wait_phase(M_ANOD, 50);
+    check(bit_on === 5'd31, $sformatf("bit_on %0d in anod after code changed in cath", bit_on));
+    cycles(60);
+    expect_pulses(1, pulse_shape(100, 6), "", "words changed in cath");
+    code = 5'd31;
+    set_words(100, 12, 4);
+    strobe(2);
+    wait_phase(M_GAP, 3);
+    tph = 8'd60;
+    code = 5'd8;
+    wait_phase(M_ANOD, 10);
+    check(bit_on === 5'd31, $sformatf("bit_on %0d in anod after code changed in the gap", bit_on));
+    cycles(100);
+    expect_pulses(1, pulse_shape(100, 12), "", "words changed in the gap");
+    strobe(2);
+    cycles(150);
+    expect_pulses(1, pulse_shape(60, 12), "", "next pulse takes the new words");
+    check(held_code == 5'd8, "model holds the new code");
+    code = 5'd31;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
