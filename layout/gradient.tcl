@@ -213,11 +213,13 @@ proc apply_gradient {lines top units coeffs} {
         set net [lindex $fields [expr {$gate + 1}]]
         set inner "${name}_gate_vt"
         lset fields [expr {$gate + 1}] $inner
-        # a higher threshold lowers an nfet's gate drive and raises a pfet's gate voltage
+        # a higher threshold lowers an nfet's gate drive and raises a pfet's gate voltage.
+        # gradient_scale lets a bench take the same netlist without the gradient
+        set value "{gradient_scale*[format %.9g $shift]}"
         if {$polarity eq "n"} {
-            lappend output "vvt_$name $net $inner dc [format %.9g $shift]"
+            lappend output "vvt_$name $net $inner dc $value"
         } else {
-            lappend output "vvt_$name $inner $net dc [format %.9g $shift]"
+            lappend output "vvt_$name $inner $net dc $value"
         }
         lappend output [join $fields " "]
     }
@@ -264,7 +266,7 @@ if {[dict exists $options -layout]} {
 }
 
 write_file [file join $out gradient_netlist.spice] \
-    "* $top with gate offsets from a polynomial gradient\n[apply_gradient [spice_lines [read_file $netlist]] $top $units $coeffs]\n"
+    "* $top with gate offsets from a polynomial gradient\n.param gradient_scale=1\n[apply_gradient [spice_lines [read_file $netlist]] $top $units $coeffs]\n"
 write_file [file join $out gradient_header.spice] [header]
 set bench [file join $out [file tail [option -bench]]]
 file copy -force [option -bench] $bench
