@@ -133,9 +133,17 @@ ss_cold     12.3 /V      1.01 %        0.056 LSB          0.17 LSB
 The specification's limit of 0.5 LSB at 3 sigma needs sigma_unit of at most 3.0 %, and its
 stretch limit of 0.25 LSB needs 1.5 %. Both are met with units of 100 um2.
 
-The DAC's 4 by 8 array places every bit of two or more units point-symmetric about the array
-centre, with the LSB and the spare in the two centre slots (row 1 column 3 and row 2 column 4).
-The placement table is in scripts/gen_dac.py, which types out circuits/dilstim_dac.sp.
+The DAC's 4 by 8 array gives every bit of four or more units (bits 2, 3 and 4) zero first
+moments and second moments proportional to its count, so each of them sees the array's mean
+under any linear or quadratic gradient. With x in pitches from -3.5 to 3.5 and y from -1.5 to
+1.5, a bit of n units has sums of x² = 5.25 n, y² = 1.25 n and xy = 0. The four slots left over
+then have |x| of 3.5, 2.5, 1.5 and 0.5 pitches, one each, so bit 1 cannot be point-symmetric.
+The LSB takes a centre slot (row 1 column 3), bit 1 takes row 2 column 0 and row 3 column 6
+(centroid at -0.5, +1.0 pitches), and the spare takes row 0 column 5. At the transition from
+code 15 to code 16 the gradient error is then that of the spare alone against the array
+mean, divided among 31 units. The placement table and its moment check are in
+scripts/gen_dac.py, which types out circuits/dilstim_dac.sp and fails on a table that breaks
+the moments.
 
 Verification by Monte Carlo
 ---------------------------
