@@ -139,9 +139,14 @@ under any linear or quadratic gradient. With x in pitches from -3.5 to 3.5 and y
 1.5, a bit of n units has sums of x² = 5.25 n, y² = 1.25 n and xy = 0. The four slots left over
 then have |x| of 3.5, 2.5, 1.5 and 0.5 pitches, one each, so bit 1 cannot be point-symmetric.
 The LSB takes a centre slot (row 1 column 3), bit 1 takes row 2 column 0 and row 3 column 6
-(centroid at -0.5, +1.0 pitches), and the spare takes row 0 column 5. At the transition from
-code 15 to code 16 the gradient error is then that of the spare alone against the array
-mean, divided among 31 units. The placement table and its moment check are in
+(centroid at -0.5, +1.0 pitches), and the spare takes row 0 column 5. Code 16 is bit 4 alone
+and code 15 is the rest of the array less the spare, so a gradient moves the step from code 15
+to code 16 by 32/31 of the spare's own deviation from the array mean, and the step from code 0
+to code 1 by the LSB's. Under dVT = a x + b y + c x² + d y² + e xy (x and y in pitches) these
+deviations are 1.5 a - 1.5 b - 3 c + d - 2.25 e for the spare and -0.5 a - 0.5 b - 5 c - d +
+0.25 e for the LSB, times the unit's gm/I. No slot left over by the matched bits does better
+for both at once, because the slot with |x| of 0.5 has an x² deviation of -5 c wherever it
+is. The placement table and its moment check are in
 scripts/gen_dac.py, which types out circuits/dilstim_dac.sp and fails on a table that breaks
 the moments.
 
