@@ -8,16 +8,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: pulse
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 # typical pulse: charges and imbalance at tt, no mismatch
-pulse: rtl
+pulse: rtl layout
 	$(SIGNOFF) sim signoff/dilstim.toml pulse --corner tt --samples 0
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and each one's elapsed time is printed, pass or fail
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \

@@ -32,6 +32,9 @@ xcore vsum vbn b0 b1 b2 b3 b4 pin pout vcp vddh_core 0 dilstim_core
 vmid mid 0 {vdd/2}
 rpout pout mid 100
 
+* the extracted core carries about 29,000 wire resistors, which klu solves four times faster
+.options klu
+
 .control
 op
 let i_out = (v(pout) - v(mid))/100

@@ -1,0 +1,11 @@
+# crossings of the specification's ranges, run once outside CI; the figures go into
+# doc/crossings.rst by hand
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_vddl_low,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := standby dnl compliance booster bridge
+
+.PHONY: crossings
+
+crossings: rtl
+	mkdir -p build/crossings
+	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/blocks | tee build/crossings/blocks.log

@@ -1,0 +1,17 @@
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+.PHONY: layout layout-plot
+
+layout: $(LAYOUT_DIR)/dilstim_core.gds
+
+# the script also writes the .mag files, the unit coordinates and the strap resistances
+$(LAYOUT_DIR)/dilstim_core.gds: layout/dilstim_core.tcl scripts/gen_dac.py circuits/dilstim_mirror.sp
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dilstim_core.tcl
+
+layout-plot: doc/dilstim_core.png
+
+doc/dilstim_core.png: $(LAYOUT_DIR)/dilstim_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py --gds $< --out $@
