@@ -130,6 +130,45 @@ Bias kick at the mirror's turn-on
    vsref up by 0.14 V. 1 pF on vcn and 2 pF from vcp to vddh hold both within
    0.085 V, settled within 1 us.
 
+Drawn core
+----------
+
+Resistance extraction too heavy to simulate
+   The first drawn core carried long via arrays along every strap. Magic keeps a
+   node for every contact and via cut, so its resistance extraction gave 41,545
+   resistors, and one operating point had not finished after 20 minutes. The via
+   arrays were cut to a few cuts a stripe and the tap contacts to short segments,
+   which left 29,487 resistors and an operating point of 65 s with KLU. The core
+   bench sets ``.options klu``, which solved it about four times faster than the
+   default sparse solver.
+
+One cell a device
+   The gradient step gives every transistor its own gate offset, so it needs each
+   unit as one instance whose fingers share one gate port. The kit's generator
+   gives every finger its own gate contact, so each unit is drawn as a cell of its
+   own with a metal bar joining its gate contacts, and every instance carries the
+   schematic's name.
+
+Whole-channel benches slowed by the fingers
+   With every unit drawn in narrow fingers (cascodes 16 of 10 um, main devices
+   4 of 20 um, DAC units 2 of 14 um) the extracted core held 1,038 transistors
+   against 192 in the schematic. One pulse run at tt (two transients, code 31 and
+   code 1, one thread each, on a loaded machine) took 8.1 CPU minutes on the
+   schematic, 18.4 with the core extracted with capacitance only and 18.8 with
+   resistance and capacitance. Wire resistance therefore costs 2 %, and the
+   channel's benches keep ``parasitics = "rc"``, but the finger count more than
+   doubled every whole-channel run. The units were redrawn with fewer, wider
+   fingers.
+
+Gradient step and the flat netlist
+   The flat netlist that the sign-off command extracts and simulates numbers its
+   devices afresh and keeps no device positions, so per-device threshold offsets
+   cannot be written into it. The gradient step extracts the same layout again in
+   Magic with its hierarchy kept, where every unit keeps its instance name, and
+   writes the offsets there. The sign-off command refuses a command bench that
+   does not read its own netlist, so the gradient rows stand open in the pending
+   list, and the same core case runs as a project test.
+
 Simulation traps
 ----------------
 

@@ -119,6 +119,39 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - SKIP_REPORT_METRICS = 1, with slack from the flow script's own timing
        runs.
      - not built yet: the flow is on the pending list.
+   * - R13
+     - code and tph were read again during a pulse. With tph changed from
+       100 to 60 during CATH and code from 31 to 8 in the gap, the phases
+       ran 3100 against 480 unit-cycles, 84.5 % imbalance.
+     - medium
+     - The sequencer holds code and tph from the accepted start edge and
+       uses them for both phases.
+     - sequencer bench (row sequencer_bench): words changed during CATH and
+       during GAP, and the next pulse takes the new words. The bench fails
+       450 checks on the sequencer without the held words.
+   * - R15
+     - The standby figure leaves out the logic, which runs as RTL and draws
+       nothing from vddl. The synthesised sequencer is estimated at 0.36 uA
+       at 85 C, and the analog part draws 0.15 to 0.19 uA at vddh 5.0 V.
+     - medium
+     - Standby is judged at vddh 5.0 V as well. The gate-level sequencer
+       joins the standby and supply benches once the flow exists.
+     - row standby_5v (0.177 uA at ff_hot, schematic, without the logic);
+       the gate-level netlist in the standby and supply benches is not
+       built yet and stands in the pending list with the flow.
+   * - R16
+     - The DAC placement was point-symmetric only. Bit 4 carried second
+       moments of y² +4 and xy -3 pitch², so a quadratic gradient moved the
+       step from code 15 to code 16 by about 0.086 LSB per mV/pitch² at
+       ss_cold.
+     - low
+     - Bits 2, 3 and 4 have zero first moments and second moments
+       proportional to their counts. The LSB keeps a centre slot. Bit 1
+       cannot then be point-symmetric (see the error budget).
+     - scripts/gen_dac.py checks the moments of every bit of four or more
+       units, and its tests fail on a point-symmetric-only table, on two
+       exchanged units and on an LSB off the centre; the gradient step's
+       core case (bits 2 to 4 within 0.01 LSB under the test gradient).
    * - S1
      - With en tied to vddl, en is never low while the logic has supply, so
        the asynchronous clear never acts. The registers can power up in ANOD
