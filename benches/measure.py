@@ -171,7 +171,8 @@ def pulse(directory):
     taken from 1 us before its control edge to 1 us after the phase ends. anin
     marks PRE, which ends the gap.
     Settling is taken after all four phase edges, within 1 % of the phase current
-    of the value that follows the edge.
+    of the value that follows the edge. A phase's settled value is its mean over its
+    last 5 us, or over its second half when the phase is shorter than 10 us.
     """
     time, current, cath, anin, anout, vddl = read_table(
         os.path.join(directory, "pulse.dat"), ["time", "i_load", "cath", "anin", "anout", "vddl"])
@@ -191,13 +192,14 @@ def pulse(directory):
         raise MeasureError(f"a phase has no charge of its sign (qc {qc:.4g} C, qa {qa:.4g} C)")
     imbalance = 100.0 * (qc - qa) / qc
 
-    tail = 5e-6
-    if anout_fall + 4 * tail > time[-1]:
+    after = 5e-6
+    tail = min(after, 0.5 * (cath_fall - cath_rise), 0.5 * (anout_fall - anout_rise))
+    if anout_fall + 4 * after > time[-1]:
         raise MeasureError("the record ends less than 20 us after the anodic phase")
     i_cath = mean(time, current, cath_fall - tail, cath_fall)
     i_anod = mean(time, current, anout_fall - tail, anout_fall)
     # the anodic phase ends into the short, whose discharge of the residue is the settled value
-    i_short = mean(time, current, anout_fall + 3 * tail, anout_fall + 4 * tail)
+    i_short = mean(time, current, anout_fall + 3 * after, anout_fall + 4 * after)
     # the cathodic phase ends into the gap, whose end switches the DAC into the mirror input
     # and couples a glitch into the open electrode: its current must have settled by then
     gap_end = pre[0] - 50e-9
@@ -207,7 +209,7 @@ def pulse(directory):
         settle_time(time, current, cath_rise, cath_fall - tail, i_cath, 0.01 * abs(i_cath)),
         settle_time(time, current, cath_fall, gap_end, 0.0, 0.01 * abs(i_cath)),
         settle_time(time, current, anout_rise, anout_fall - tail, i_anod, 0.01 * abs(i_anod)),
-        settle_time(time, current, anout_fall, anout_fall + 4 * tail, i_short, 0.01 * abs(i_anod)),
+        settle_time(time, current, anout_fall, anout_fall + 4 * after, i_short, 0.01 * abs(i_anod)),
     ]
     return [
         ("qc_nc", qc * 1e9),
@@ -392,6 +394,141 @@ BENCHES = {
     "pulse": pulse, "dnl": dnl, "compliance": compliance, "wake": wake,
     "abort": abort, "collapse": collapse, "clockstop": clockstop, "supply": supply,
 }
+
+
+# vddl brown-out (review case R12)
+
+# outputs of the trip bench: column, 1 where the output follows the input, shifter
+TRIP_OUTPUTS = [
+    ("b0", 1, "b0"), ("b1", 1, "b1"), ("b2", 1, "b2"), ("b3", 1, "b3"), ("b4", 1, "b4"),
+    ("cath", 1, "cath"), ("anin", 1, "anin"), ("anout_b", 0, "anout"),
+    ("shrt", 1, "shrt"), ("shrt_b", 0, "shrt"), ("en", 1, "en"), ("en_b", 0, "en"),
+]
+VDDL_MIN = 1.62
+
+
+def shifter_limits(time, square, vddl, vddh, outputs, follows, owners, guard=20e-9):
+    """Lowest vddl at which each shifter still flipped both ways on a falling vddl sweep.
+
+    The input toggles each half period while vddl falls. Each half period is judged
+    just before the next input edge: an output must be within 10 % of vddh of the rail
+    it should be at. A shifter's limit is the vddl at the last edge of the same
+    direction as its first failed one (the highest estimate); a shifter that fails in
+    its first two half periods, or never fails, has no limit found and is an error.
+    """
+    changes = sorted([(t, 1) for t in edges(time, square, 0.5, True)]
+                     + [(t, 0) for t in edges(time, square, 0.5, False)])
+    if len(changes) < 4:
+        raise MeasureError(f"{len(changes)} input edges, expected a sweep")
+    for (t0, s0), (t1, s1) in zip(changes, changes[1:]):
+        if s0 == s1:
+            raise MeasureError("input edges do not alternate")
+    limits = {}
+    failed = {}
+    for k, ((edge, state), (following, _)) in enumerate(zip(changes, changes[1:])):
+        when = following - guard
+        if when <= edge:
+            raise MeasureError("half period shorter than the guard")
+        rail = interpolate(time, vddh, when)
+        for column, follow, owner in zip(outputs, follows, owners):
+            if owner in failed:
+                continue
+            want_high = state if follow else 1 - state
+            value = interpolate(time, column, when)
+            if (value < 0.9 * rail) if want_high else (value > 0.1 * rail):
+                failed[owner] = k
+    for owner in dict.fromkeys(owners):
+        if owner not in failed:
+            raise MeasureError(f"{owner}: still flipping at the bottom of the sweep, no limit found")
+        k = failed[owner]
+        if k < 2:
+            raise MeasureError(f"{owner}: failed at the top of the sweep, no limit found")
+        limits[owner] = interpolate(time, vddl, changes[k - 2][0])
+    return limits
+
+
+def detector_trip(vddl, vddh, off_h):
+    """vddl at which the detector output rises through vddh/2 on a falling vddl sweep."""
+    for a, b in zip(vddl, vddl[1:]):
+        if b >= a:
+            raise MeasureError("the detector sweep must fall monotonically")
+    rail = vddh[0]
+    if any(abs(v - rail) > 1e-6 * max(1.0, rail) for v in vddh):
+        raise MeasureError("vddh changes during the detector sweep")
+    ups = edges(vddl, off_h, 0.5 * rail, True)
+    downs = edges(vddl, off_h, 0.5 * rail, False)
+    if len(ups) != 1 or downs:
+        raise MeasureError(f"detector: {len(ups)} trips and {len(downs)} releases on a falling sweep, "
+                           "expected one trip")
+    return ups[0]
+
+
+def trip(directory):
+    """Shifters' lowest working vddl against the vddl detector's trip.
+
+    margin_mv is the trip less the highest shifter limit; headroom_mv is 1.62 V less
+    the trip.
+    """
+    names = [column for column, _, _ in TRIP_OUTPUTS]
+    data = read_table(os.path.join(directory, "shifters.dat"), ["time", "input", "vddl", "vddh", "off_h"] + names)
+    time, square, vddl, vddh, held = data[:5]
+    check_time(time)
+    if any(h > 0.1 * v for h, v in zip(held, vddh)):
+        raise MeasureError("the detector was not held released through the shifter sweep")
+    limits = shifter_limits(time, square, vddl, vddh, data[5:],
+                            [f for _, f, _ in TRIP_OUTPUTS], [o for _, _, o in TRIP_OUTPUTS])
+    sweep, rail, off_h = read_table(os.path.join(directory, "detector.dat"), ["vddl", "vddh", "off_h"])
+    trip_v = detector_trip(sweep, rail, off_h)
+    owners = list(limits)
+    worst = max(owners, key=lambda o: limits[o])
+    figures = [
+        ("margin_mv", (trip_v - limits[worst]) * 1e3),
+        ("headroom_mv", (VDDL_MIN - trip_v) * 1e3),
+        ("trip_v", trip_v),
+        ("shifter_max_v", limits[worst]),
+        ("worst_shifter", owners.index(worst) + 1.0),
+    ]
+    figures += [(f"lim_{o}_v", limits[o]) for o in owners]
+    return figures
+
+
+def logic_edges(time, signal, vddl, rising):
+    """Edges of a vddl-level logic signal, judged at half of vddl as it is at each point."""
+    return edges(time, [a - 0.5 * b for a, b in zip(signal, vddl)], 0.0, rising)
+
+
+def brownout(directory):
+    """Cathodic charge after the logic ends the cathodic phase, with vddl sagged and held.
+
+    The logic ends the phase by its count or, once the vddl detector trips, by the
+    clear that vddl_ok brings; either way the phase ends at the one falling edge of
+    the sequencer's cath, judged at half of vddl as it then is. Only current of the
+    cathodic sign counts after that edge, as in the collapse bench; the residual is
+    read 1 ms after it. returned_nc is the charge of the anodic sign after the phase
+    (the anodic phase, or the short's return), and tripped is 1 where vddl_ok fell.
+    """
+    time, current, vdiff, vddl, cath, ok = read_table(
+        os.path.join(directory, "brownout.dat"), ["time", "i_load", "elec_ret", "vddl", "cath", "vddl_ok"])
+    check_time(time)
+    rises = logic_edges(time, cath, vddl, True)
+    falls = logic_edges(time, cath, vddl, False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"expected one cathodic phase, found {len(rises)} rising and {len(falls)} falling edges")
+    end = falls[0]
+    if end + 1e-3 > time[-1]:
+        raise MeasureError("the record ends before 1 ms after the cathodic phase")
+    tripped = 1.0 if logic_edges(time, ok, vddl, False) else 0.0
+    return [
+        ("late_pc", max(0.0, -integrate(time, current, end, time[-1], lambda v: min(v, 0.0)) * 1e12)),
+        ("resid_mv", abs(interpolate(time, vdiff, end + 1e-3)) * 1e3),
+        ("returned_nc", integrate(time, current, end, time[-1], lambda v: max(v, 0.0)) * 1e9),
+        ("cath_us", (end - rises[0]) * 1e6),
+        ("tripped", tripped),
+        ("vhold_v", vddl[-1]),
+    ]
+
+
+BENCHES.update({"trip": trip, "brownout": brownout})
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-pulse: one biphasic pulse into the randles load, tph 100, tgap 4, tsh 4
+pulse: one biphasic pulse into the randles load
 .include circuits/dilstim_bias.sp
 .include circuits/dilstim_dac.sp
 .include circuits/dilstim_mirror.sp
@@ -25,19 +25,39 @@ xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+vstart start_src 0 pwl(0 0 {start_at} 0 {start_at + 5n} {vddl} {start_at + 3u} {vddl} {start_at + 3u + 5n} 0)
 rstart start_src start 200
 cstart start 0 100f
 
-* a time point just after each clock edge where a phase can begin or end, so that the
-* pin bridge resolves those edges within a nanosecond and not within a time step
-vmark mark 0 pwl(0 0 1041.251u 0 1042.251u 1 1043.251u 0 1044.251u 1 1045.251u 0
-+ 1046.251u 1 1047.251u 0 1048.251u 1 1049.251u 0 1050.251u 1 1051.251u 0 1052.251u 1
-+ 1053.251u 0 1054.251u 1 1141.251u 0 1142.251u 1 1143.251u 0 1144.251u 1 1145.251u 0
-+ 1146.251u 1 1147.251u 0 1148.251u 1 1149.251u 0 1150.251u 1 1151.251u 0 1152.251u 1
-+ 1153.251u 0 1154.251u 1 1245.251u 0 1246.251u 1 1247.251u 0 1248.251u 1 1249.251u 0
-+ 1250.251u 1 1251.251u 0 1252.251u 1 1253.251u 0 1254.251u 1)
-rmark mark 0 1meg
+* phase edges: start rises 0.12 us after a clock edge and is sampled on the next two,
+* so WARM begins on the third, and every later edge follows from tph, tgap and tsh
+.param start_at = 1040.37u
+.param warm_at = {start_at + 2.88u}
+.param cath_at = {warm_at + 2u}
+.param gap_at = {cath_at + tph*1u}
+.param pre_at = {gap_at + max(tgap - 2, 0)*1u}
+.param anod_at = {pre_at + 2u}
+.param short_at = {anod_at + tph*1u}
+.param idle_at = {short_at + tsh*1u}
+.csparam stop_at = {short_at + 40u}
+
+* a time point 1 ns after each phase edge, so that the pin bridge resolves the clock
+* there within a nanosecond and not within a time step. one source an edge, because
+* edges coincide when tgap is 2 or less or tsh is 0
+vmark_warm mark_warm 0 pwl(0 0 {warm_at + 1n} 1)
+vmark_cath mark_cath 0 pwl(0 0 {cath_at + 1n} 1)
+vmark_gap mark_gap 0 pwl(0 0 {gap_at + 1n} 1)
+vmark_pre mark_pre 0 pwl(0 0 {pre_at + 1n} 1)
+vmark_anod mark_anod 0 pwl(0 0 {anod_at + 1n} 1)
+vmark_short mark_short 0 pwl(0 0 {short_at + 1n} 1)
+vmark_idle mark_idle 0 pwl(0 0 {idle_at + 1n} 1)
+rmark_warm mark_warm 0 1meg
+rmark_cath mark_cath 0 1meg
+rmark_gap mark_gap 0 1meg
+rmark_pre mark_pre 0 1meg
+rmark_anod mark_anod 0 1meg
+rmark_short mark_short 0 1meg
+rmark_idle mark_idle 0 1meg
 
 xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
@@ -45,7 +65,7 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(xch.xdut.cath) v(xch.xdut.anin) v(xch.xdut.anout) v(vddl)
-tran 20n 1290u 1030u 100n
+tran 20n $&stop_at 1030u 100n
 let i_load = i(vmeter)
 let cath = v(xch.xdut.cath)
 let anin = v(xch.xdut.anin)

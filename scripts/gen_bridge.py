@@ -28,7 +28,16 @@ SHIFTERS = [
     ("en", "en", "low", "en_h", "en_hb", 1, 1, "power-down gates, 0.15 pF each"),
 ]
 
+# latch devices and the input inverter (see shifter())
+LATCH_N = (6.4, 0.5)
+LATCH_P = (0.42, 4)
+NFET_LOW = "sky130_fd_pr__nfet_01v8"
+PFET_LOW = "sky130_fd_pr__pfet_01v8"
+
 DETECTOR_STACK = 8
+
+DUMP_WIDTH = 20
+DUMP_DELAY_LENGTH = 3
 
 
 def device(name, drain, gate, source, bulk, model, width, length):
@@ -47,11 +56,12 @@ def inverter(name, output, node_in, supply, strength):
 def shifter(name, pin, forced, true_out, comp_out, strength, comp_strength, load):
     lines = [f"* {pin}, {load}"]
     inb, x, y, yb = f"{name}_inb", f"{name}_x", f"{name}_y", f"{name}_yb"
-    lines += inverter(f"{name}_in", inb, pin, "vddl", 1)
-    lines += device(f"{name}_m1", x, pin, "vss", "vss", NFET, 3.2, 0.5)
-    lines += device(f"{name}_m2", y, inb, "vss", "vss", NFET, 3.2, 0.5)
-    lines += device(f"{name}_p1", x, y, "vddh", "vddh", PFET, 1, 0.5)
-    lines += device(f"{name}_p2", y, x, "vddh", "vddh", PFET, 1, 0.5)
+    lines += device(f"{name}_in_n", inb, pin, "vss", "vss", NFET_LOW, 0.42, 0.15)
+    lines += device(f"{name}_in_p", inb, pin, "vddl", "vddl", PFET_LOW, 1, 0.25)
+    lines += device(f"{name}_m1", x, pin, "vss", "vss", NFET, *LATCH_N)
+    lines += device(f"{name}_m2", y, inb, "vss", "vss", NFET, *LATCH_N)
+    lines += device(f"{name}_p1", x, y, "vddh", "vddh", PFET, *LATCH_P)
+    lines += device(f"{name}_p2", y, x, "vddh", "vddh", PFET, *LATCH_P)
     if forced == "low":
         lines += device(f"{name}_force", y, "off_h", "vss", "vss", NFET, 1, 0.5)
     else:
@@ -67,6 +77,9 @@ def shifter(name, pin, forced, true_out, comp_out, strength, comp_strength, load
 
 def detector():
     lines = ["* vddl detector"]
+    lines.append("* trips at vddl 0.88 to 1.11 V with vddh 3.0 V and 1.21 to 1.44 V with vddh 5.0 V over")
+    lines.append("* ss, ff, sf, fs at -20 and 85 C, at least 0.13 V above every shifter's lowest working")
+    lines.append("* vddl and 0.18 V below 1.62 V (benches/trip.sp)")
     lines.append(f"* {DETECTOR_STACK} series P 0.42/20 hold the current from vddh with vddl up near 10 nA at 3.0 V")
     lines.append("* (0.2 uA at 5.0 V), and lift det fast enough that the switches open within 1.2 us")
     lines.append("* of vddl falling through 1.2 V at 0.3 V/us. A longer stack is slower in proportion")
@@ -111,7 +124,52 @@ def switches():
     lines += device("s_short_p", "elec", "shrt_hb", "ret", "vddh", PFET, 200, 0.5)
     for net in ("cath_h", "anin_h", "anout_h", "anout_hb", "shrt_h", "shrt_hb"):
         lines.append(f"cw_{net} {net} vss 20f")
+    lines.append("")
+    lines += dump()
     return lines
+
+
+def dump():
+    lines = ["* pout dump to ret in PRE, while the mirror runs with S_anout open"]
+    lines.append("* pout then waits near the electrode's voltage, not at vddh, so S_anout closes")
+    lines.append("* without moving the charge of pout and the output cascodes into elec")
+    lines.append("* long inverters delay the dump's release past S_anout's turn-on, which comes")
+    lines.append("* only near the bottom of anout_hb's fall with pout at mid-rail. At L 3 both")
+    lines.append("* conduct together for 2.2 ns (ff_hot, 5.0 V) to 3.5 ns (ss_cold, 3.0 V)")
+    lines += device("dump_delay1_n", "anout_late_b", "anout_hb", "vss", "vss", NFET, 0.42, DUMP_DELAY_LENGTH)
+    lines += device("dump_delay1_p", "anout_late_b", "anout_hb", "vddh", "vddh", PFET, 1, DUMP_DELAY_LENGTH)
+    lines += device("dump_delay2_n", "anout_late", "anout_late_b", "vss", "vss", NFET, 0.42, DUMP_DELAY_LENGTH)
+    lines += device("dump_delay2_p", "anout_late", "anout_late_b", "vddh", "vddh", PFET, 1, DUMP_DELAY_LENGTH)
+    lines.append("* armed by S_cath's gate and cleared by the short's, so the dump runs in PRE and")
+    lines.append("* not in WARM: a mirror output that stops conducting at the cathodic edge kicks vcp")
+    lines.append("* and vsref, and the cathodic current then settles in 1.3 us instead of 0.1 us")
+    lines += nor2("dump_arm1", "after_cath", "shrt_h", "after_cath_b")
+    lines += nor2("dump_arm2", "after_cath_b", "cath_h", "after_cath")
+    lines.append("* dump_hb low in PRE only: anin_h high, armed, and S_anout open")
+    lines += device("dump_nand_n1", "dump_hb", "anin_h", "dump_mid1", "vss", NFET, 3, 0.5)
+    lines += device("dump_nand_n2", "dump_mid1", "after_cath", "dump_mid2", "vss", NFET, 3, 0.5)
+    lines += device("dump_nand_n3", "dump_mid2", "anout_late", "vss", "vss", NFET, 3, 0.5)
+    lines += device("dump_nand_p1", "dump_hb", "anin_h", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += device("dump_nand_p2", "dump_hb", "after_cath", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += device("dump_nand_p3", "dump_hb", "anout_late", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += inverter("dump_inv", "dump_h", "dump_hb", "vddh", 1)
+    lines.append("* S_dump: 0.18 V at 310 uA (ss_cold, 3.0 V), small against the 1.5 V swing it removes")
+    lines += device("s_dump_n", "pout", "dump_h", "ret", "vss", NFET, DUMP_WIDTH, 0.5)
+    lines += device("s_dump_p", "pout", "dump_hb", "ret", "vddh", PFET, DUMP_WIDTH, 0.5)
+    for net in ("anout_late_b", "anout_late", "after_cath", "after_cath_b", "dump_mid1", "dump_mid2"):
+        lines.append(f"cw_{net} {net} vss 2f")
+    for net in ("dump_h", "dump_hb"):
+        lines.append(f"cw_{net} {net} vss 10f")
+    return lines
+
+
+def nor2(name, output, first, second):
+    """Two-input NOR on vddh, N 1/0.5 with series P 2.5/0.5."""
+    middle = f"{name}_mid"
+    return (device(f"{name}_n1", output, first, "vss", "vss", NFET, 1, 0.5)
+            + device(f"{name}_n2", output, second, "vss", "vss", NFET, 1, 0.5)
+            + device(f"{name}_p1", middle, first, "vddh", "vddh", PFET, 2.5, 0.5)
+            + device(f"{name}_p2", output, second, middle, "vddh", PFET, 2.5, 0.5))
 
 
 def netlist():
@@ -120,9 +178,13 @@ def netlist():
              f".subckt dilstim_bridge {PORTS}",
              "",
              "* level shifters, input inverters on vddl",
-             "* at -20 C, vddh 5.0 V and vddl 1.62 V the latch flips down to a pull-down to pull-up",
-             "* W/L ratio of 1.6 at ss and 1.4 at fs (sf flips at 1.4 too), so N 3.2/0.5 against",
-             "* P 1/0.5 gives twice the least",
+             "* N 6.4/0.5 pull-downs against P 0.42/4 cross-coupled loads flip within 1 us down to",
+             "* vddl 0.97 V at fs -20 C (0.91 V at ss -20 C, 0.58 V at sf 85 C), at vddh 3.0 and",
+             "* 5.0 V alike, so they work below the vddl detector's trip at every corner (review",
+             "* case R12: with N 3.2/0.5 against P 1/0.5 they stopped at 1.24 to 1.27 V, above it)",
+             "* the input inverters are 1.8 V devices on vddl: a 5 V PMOS there (|VT| 1.05 V at",
+             "* sf -20 C) could not lift inb below vddl 0.92 V. Their P is 0.25 um long: at",
+             "* 0.15 um it leaks 57 nA at ff 85 C",
              "* y carries the state: the detector forces it, and every output is taken from it",
              "* final inverters scale with their loads, 1 pF per 16 DAC units and the switch gates",
              ""]

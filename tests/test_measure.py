@@ -25,16 +25,16 @@ def figures(result):
     return dict(result)
 
 
-def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0, tau_anod=None):
-    """A pulse on a 10 ns grid: cathodic 10..110 us, anodic 114..214 us."""
+def pulse_rows(i_cath=-310e-6, i_anod=310e-6, tau=0.2e-6, swap=False, glitch=0.0, tau_anod=None, width=100e-6):
+    """A pulse on a 10 ns grid: cathodic from 10 us, a 4 us gap, then anodic, each width long."""
     tau_anod = tau if tau_anod is None else tau_anod
     rows = []
-    cath = (10e-6, 110e-6)
-    anod = (114e-6, 214e-6)
+    cath = (10e-6, 10e-6 + width)
+    anod = (14e-6 + width, 14e-6 + 2 * width)
     if swap:
         cath, anod = anod, cath
     step = 10e-9
-    for k in range(int(250e-6 / step) + 1):
+    for k in range(int((50e-6 + 2 * width) / step) + 1):
         t = k * step
         current = 0.0
         if cath[0] <= t < cath[1]:
@@ -71,6 +71,24 @@ def test_pulse_known_charges(tmp_path):
 def test_pulse_imbalance_sign(tmp_path):
     write(tmp_path, "pulse.dat", HEADER, pulse_rows(i_anod=320e-6))
     assert figures(measure.pulse(str(tmp_path)))["imb_pct"] == pytest.approx(-100 / 31, abs=0.02)
+
+
+def test_pulse_short_phases(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(i_anod=300e-6, width=10e-6))
+    result = figures(measure.pulse(str(tmp_path)))
+    assert result["qc_nc"] == pytest.approx(3.1, rel=2e-3)
+    assert result["qa_nc"] == pytest.approx(3.0, rel=2e-3)
+    assert result["imb_pct"] == pytest.approx(100 * (3.1 - 3.0) / 3.1, abs=0.02)
+    assert result["cath_us"] == pytest.approx(10, abs=0.02)
+
+
+def test_pulse_phases_shorter_than_the_settled_window(tmp_path):
+    write(tmp_path, "pulse.dat", HEADER, pulse_rows(tau=0.4e-6, tau_anod=0.1e-6, width=4e-6))
+    result = figures(measure.pulse(str(tmp_path)))
+    # the window closes 1 us after the phase, before the 0.4 us decay has quite ended
+    assert result["qc_nc"] == pytest.approx(0.31 * (4 - 0.4 * math.exp(-2.5)), rel=1e-3)
+    assert result["i_anod_ua"] == pytest.approx(310, rel=1e-3)
+    assert result["settle_us"] == pytest.approx(0.4 * math.log(100), abs=0.02)
 
 
 def test_pulse_settling(tmp_path):
@@ -282,3 +300,131 @@ def test_command_line_fails_without_data(tmp_path):
                              "--dir", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 1
     assert "missing" in result.stderr
+
+
+# vddl brown-out (review case R12)
+
+TRIP_COLUMNS = ["b0", "b1", "b2", "b3", "b4", "cath", "anin", "anout_b", "shrt", "shrt_b", "en", "en_b"]
+TRIP_OWNERS = ["b0", "b1", "b2", "b3", "b4", "cath", "anin", "anout", "shrt", "shrt", "en", "en"]
+TRIP_FOLLOWS = [1, 1, 1, 1, 1, 1, 1, 0, 1, 0, 1, 0]
+
+
+def trip_files(folder, limits, trip=1.05, vddh=3.0, top=1.15, rate=4e3, never_trips=False, held=0.0):
+    """A falling vddl sweep on a 50 ns grid, input toggling each microsecond (edges at k us + 25 ns),
+    each shifter flipping only while vddl at the edge is above its limit; and a detector sweep."""
+    step, half, start = 50e-9, 1e-6, 4e-6
+    def level(t):
+        return max(0.45, top - rate * max(0.0, t - start))
+    rows, state = [], 0
+    outputs = [vddh if not f else 0.0 for f in TRIP_FOLLOWS]
+    edge_times = []
+    for k in range(int(181e-6 / step) + 1):
+        t = k * step
+        new_state = int((t - 25e-9) // half) % 2 if t > half + 25e-9 else 0
+        flipped = list(outputs)
+        if new_state != state:
+            edge = (t // half) * half + 25e-9
+            edge_times.append(edge)
+            state = new_state
+            for j, owner in enumerate(TRIP_OWNERS):
+                if level(edge) > limits[owner]:
+                    want = state if TRIP_FOLLOWS[j] else 1 - state
+                    flipped[j] = vddh if want else 0.0
+        # the outputs follow one grid step after the input
+        rows.append([t, float(state), level(t), vddh, held] + outputs)
+        outputs = flipped
+    write(folder, "shifters.dat", ["time", "input", "vddl", "vddh", "off_h"] + TRIP_COLUMNS, rows)
+    sweep = []
+    for k in range(601):
+        v = 1.7 - 0.002 * k
+        off = 0.0 if never_trips or v > trip + 0.001 else (vddh if v < trip - 0.001 else vddh / 2 + (trip - v) * vddh / 0.002)
+        sweep.append((v, v, vddh, off))
+    write(folder, "detector.dat", ["v-sweep", "vddl", "vddh", "off_h"], sweep)
+    return edge_times, level
+
+
+def expected_limit(edge_times, level, limit):
+    failing = next(k for k, edge in enumerate(edge_times) if level(edge) <= limit)
+    return level(edge_times[failing - 2])
+
+
+def test_trip_known(tmp_path):
+    limits = {owner: 0.70 for owner in TRIP_OWNERS}
+    limits["cath"] = 0.905
+    limits["anout"] = 0.85
+    edge_times, level = trip_files(tmp_path, limits, trip=1.05)
+    result = figures(measure.trip(str(tmp_path)))
+    worst = expected_limit(edge_times, level, 0.905)
+    assert 0.905 < worst <= 0.905 + 0.009
+    assert result["shifter_max_v"] == pytest.approx(worst, abs=1e-6)
+    assert result["lim_anout_v"] == pytest.approx(expected_limit(edge_times, level, 0.85), abs=1e-6)
+    assert result["trip_v"] == pytest.approx(1.05, abs=1e-3)
+    assert result["margin_mv"] == pytest.approx((1.05 - worst) * 1e3, abs=1)
+    assert result["headroom_mv"] == pytest.approx(570, abs=1)
+    assert result["worst_shifter"] == 6
+
+
+def test_trip_no_limit_found(tmp_path):
+    # a shifter that still flips at the bottom of the sweep, and one that fails at its top
+    for low in (0.3, 1.2):
+        limits = {owner: 0.70 for owner in TRIP_OWNERS}
+        limits["en"] = low
+        trip_files(tmp_path, limits)
+        with pytest.raises(measure.MeasureError):
+            measure.trip(str(tmp_path))
+
+
+def test_trip_detector_never_trips(tmp_path):
+    trip_files(tmp_path, {owner: 0.70 for owner in TRIP_OWNERS}, never_trips=True)
+    with pytest.raises(measure.MeasureError):
+        measure.trip(str(tmp_path))
+
+
+def test_trip_detector_not_held(tmp_path):
+    trip_files(tmp_path, {owner: 0.70 for owner in TRIP_OWNERS}, held=1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.trip(str(tmp_path))
+
+
+def brownout_rows(hold, stuck, tripped=False):
+    """vddl sags to hold at 100 us; the cathodic phase runs 50..150 us (or ends at the trip, 102 us);
+    a stuck switch keeps sinking 311 uA for 20 us after the phase's end."""
+    rows = []
+    end = 102e-6 if tripped else 150e-6
+    for k in range(13001):
+        t = k * 0.1e-6
+        vddl = VDDL if t < 100e-6 else max(hold, VDDL - (t - 100e-6) / 5e-6 * (VDDL - hold))
+        cath = vddl if 50e-6 <= t < end else 0.0
+        ok = 0.0 if tripped and t >= 102e-6 else vddl
+        current = -310e-6 if 50e-6 <= t < end else 0.0
+        if stuck and end <= t < end + 20e-6:
+            current = -311e-6
+        rows.append((t, current, 0.0, vddl, cath, ok))
+    return rows
+
+
+BROWNOUT = ["time", "i_load", "elec_ret", "vddl", "cath", "vddl_ok"]
+
+
+def test_brownout_stuck_phase(tmp_path):
+    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.15, stuck=True))
+    result = figures(measure.brownout(str(tmp_path)))
+    assert result["late_pc"] == pytest.approx(311e-6 * 20e-6 * 1e12, rel=1e-2)
+    assert result["tripped"] == 0
+    assert result["cath_us"] == pytest.approx(100, abs=0.2)
+
+
+def test_brownout_tripped(tmp_path):
+    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.0, stuck=False, tripped=True))
+    result = figures(measure.brownout(str(tmp_path)))
+    assert result["late_pc"] < 10
+    assert result["tripped"] == 1
+    assert result["cath_us"] == pytest.approx(52, abs=0.2)
+    assert result["vhold_v"] == pytest.approx(1.0)
+
+
+def test_brownout_needs_one_phase(tmp_path):
+    rows = [(t, i, v, l, 0.0, o) for t, i, v, l, c, o in brownout_rows(1.15, stuck=False)]
+    write(tmp_path, "brownout.dat", BROWNOUT, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(str(tmp_path))

@@ -1,0 +1,52 @@
+brownout: vddl sags to vhold 50 us into CATH and stays there
+.include circuits/dilstim_bias.sp
+.include circuits/dilstim_dac.sp
+.include circuits/dilstim_mirror.sp
+.include circuits/dilstim_sink.sp
+.include circuits/dilstim_bridge.sp
+.include circuits/dilstim_core.sp
+.include circuits/dilstim_analog.sp
+.include circuits/dilstim.sp
+.include benches/fixture.sp
+
+* vhold spans the band between the vddl detector's trip and the shifters' limits (review
+* case R12); a row sets it through at = {vhold = [...]}
+.param code=31 tph=100 tgap=4 tsh=4 vhold=1.15
+
+vddh vddh 0 {vdd}
+vddl vddl 0 pwl(0 {vddl} 1095u {vddl} 1100u {vhold})
+vret ret_src 0 {vdd/2}
+rret ret_src ret 10
+xload elec load_ret randles
+vmeter load_ret ret 0
+xref iref 0 ref_source
+xclk clk 0 clock_source
+* en from the same sagging logic supply
+ren vddl en 200
+cen en 0 100f
+vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+rstart start_src start 200
+cstart start 0 100f
+
+* a time point just after each clock edge where the cathodic phase ends by its count, so
+* that its end, and the charge after it, is resolved within a nanosecond, as in the pulse bench
+vmark mark 0 pwl(0 0 1141.251u 0 1142.251u 1 1143.251u 0 1144.251u 1 1145.251u 0
++ 1146.251u 1 1147.251u 0 1148.251u 1 1149.251u 0 1150.251u 1 1151.251u 0 1152.251u 1
++ 1153.251u 0 1154.251u 1)
+rmark mark 0 1meg
+
+xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmeter) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.vddl_ok)
+tran 50n 2150u 1030u 200n
+let i_load = i(vmeter)
+let elec_ret = v(elec) - v(ret)
+let vddl = v(vddl)
+let cath = v(xch.xdut.cath)
+let vddl_ok = v(xch.xdut.vddl_ok)
+wrdata brownout.dat i_load elec_ret vddl cath vddl_ok
+.endc
+.end
