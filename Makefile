@@ -10,6 +10,7 @@ all: pulse
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/runs.mk
 
 # typical pulse: charges and imbalance at tt, no mismatch
 pulse: rtl layout
