@@ -1,4 +1,4 @@
-# crossings of the specification's ranges, run once outside CI; the figures go into
+# crossings of the specification's ranges on the schematics, run once outside CI; the figures go into
 # doc/crossings.rst by hand
 CROSSINGS := sf_cold,sf_hot,fs_hot,ff_hot_vddl_low,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := standby dnl compliance booster bridge trip
@@ -7,7 +7,7 @@ CROSSING_BENCHES := standby dnl compliance booster bridge trip
 
 crossings: rtl layout
 	mkdir -p build/crossings
-	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --schematic \
 	  --out build/crossings/blocks | tee build/crossings/blocks.log
 
 # the brown-out hold levels that CI leaves out
