@@ -193,14 +193,22 @@ proc spaced {from to step} {
     return $centres
 }
 
-proc ring {kind x1 y1 x2 y2 width} {
+proc ring {kind x1 y1 x2 y2 width {sides {left right bottom top}}} {
     set inset [expr {$width / 2.0 + 1.0}]
     set across [spaced [expr {$x1 + $inset}] [expr {$x2 - $inset}] 12.0]
     set up [spaced [expr {$y1 + $inset}] [expr {$y2 - $inset}] 12.0]
-    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2 $up
-    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2 $up
-    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}] $across
-    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2 $across
+    if {"left" in $sides} {
+        tap $kind $x1 $y1 [expr {$x1 + $width}] $y2 $up
+    }
+    if {"right" in $sides} {
+        tap $kind [expr {$x2 - $width}] $y1 $x2 $y2 $up
+    }
+    if {"bottom" in $sides} {
+        tap $kind $x1 $y1 $x2 [expr {$y1 + $width}] $across
+    }
+    if {"top" in $sides} {
+        tap $kind $x1 [expr {$y2 - $width}] $x2 $y2 $across
+    }
 }
 
 proc label_port {name layer x1 y1 x2 y2 number} {
@@ -223,20 +231,19 @@ proc device_cell {name model parameters bars} {
     save $name
 }
 
-# main: w 80 = 4 x 20, source columns at the ends and the middle
-set main_columns {-9.98 -4.99 0 4.99 9.98}
-device_cell dilstim_core_pmain sky130_fd_pr__pfet_g5v0d10v5 {w 20 l 4.7 nf 4 guard 0 polycov 20 viagate 20} \
-    {{-9.815 10.205 9.815 10.65} {-9.815 -10.65 9.815 -10.205}}
+# main: w 80 = 2 x 40, sources at the ends, drain in the middle
+set main_columns {-4.99 0 4.99}
+device_cell dilstim_core_pmain sky130_fd_pr__pfet_g5v0d10v5 {w 40 l 4.7 nf 2 guard 0 polycov 20 viagate 20} \
+    {{-4.825 20.205 4.825 20.65} {-4.825 -20.65 4.825 -20.205}}
 
-# cascode: w 160 = 16 x 10, sources on the even columns
-set cascode_columns {}
-for {set k 0} {$k <= 16} {incr k} {
-    lappend cascode_columns [expr {($k - 8) * 1.29}]
-}
-device_cell dilstim_core_pcas sky130_fd_pr__pfet_g5v0d10v5 {w 10 l 1 nf 16 guard 0} \
-    {{-10.1 5.205 10.1 5.65} {-10.1 -5.65 10.1 -5.205}}
+# cascode: w 160 = 4 x 40, sources on the even columns
+set cascode_columns {-2.58 -1.29 0 1.29 2.58}
+device_cell dilstim_core_pcas sky130_fd_pr__pfet_g5v0d10v5 {w 40 l 1 nf 4 guard 0} \
+    {{-2.42 20.205 2.42 20.65} {-2.42 -20.65 2.42 -20.205}}
 
-# dac unit: w 28 = 2 x 14, drain in the middle
+# dac unit: w 28 = 2 x 14, drain in the middle. Magic's rc extraction feeds each terminal
+# of a single-finger device through about 50 ohm of diffusion, and with one finger of 28
+# the extracted full-scale current came out 2 % low.
 set unit_columns {-3.89 0 3.89}
 device_cell dilstim_core_nunit sky130_fd_pr__nfet_g5v0d10v5 {w 14 l 3.6 nf 2 guard 0 polycov 25 viagate 25} \
     {{-3.725 -7.75 3.725 -7.16}}
@@ -307,14 +314,14 @@ proc ring_under {buses net side} {
 
 # mirror
 
-set column_pitch 23.0
-set main_pitch 22.0
-set cascode_pitch 12.0
+set column_pitch 13.0
+set main_pitch 42.0
+set cascode_pitch 42.0
 proc mirror_x {column} {
     return [expr {($column - 3.5) * $::column_pitch}]
 }
 proc main_y {row} {
-    return [expr {77.0 + $row * $::main_pitch}]
+    return [expr {212.0 + $row * $::main_pitch}]
 }
 proc cascode_y {row} {
     return [expr {$row * $::cascode_pitch}]
@@ -322,10 +329,11 @@ proc cascode_y {row} {
 
 set mirror_nets {xa xb pin pout vcp vddh}
 set mirror_widths {1.4 1.4 1.4 1.4 1.4 3.0}
-set mirror_left [bus_set -115.0 -1 $mirror_nets $mirror_widths]
-set mirror_right [bus_set 115.0 1 $mirror_nets $mirror_widths]
-set mirror_bottom -7.6
-set mirror_top 177.5
+set mirror_edge [expr {5 * $column_pitch}]
+set mirror_left [bus_set [expr {-$mirror_edge}] -1 $mirror_nets $mirror_widths]
+set mirror_right [bus_set $mirror_edge 1 $mirror_nets $mirror_widths]
+set mirror_bottom -22.6
+set mirror_top 402.5
 
 proc track {net y1 y2} {
     global mirror_left mirror_right
@@ -335,24 +343,25 @@ proc track {net y1 y2} {
 }
 
 # main rows: source strap on metal2 and metal3, drain tracks xa below and xb above it
-set strap_m2 8.1
-set strap_m3 7.6
+set strap_m2 18.1
+set strap_m3 17.6
+set stack_half 4.1
 for {set row -1} {$row <= 4} {incr row} {
     set y [main_y $row]
     rect m2 [track_end $mirror_left vddh left] [expr {$y - $strap_m2}] [track_end $mirror_right vddh right] [expr {$y + $strap_m2}]
     rect m3 [track_end $mirror_left vddh left] [expr {$y - $strap_m3}] [track_end $mirror_right vddh right] [expr {$y + $strap_m3}]
-    supply_stack $mirror_left vddh left [expr {$y - 1.1}] [expr {$y + 1.1}]
-    supply_stack $mirror_right vddh right [expr {$y - 1.1}] [expr {$y + 1.1}]
+    supply_stack $mirror_left vddh left [expr {$y - $stack_half}] [expr {$y + $stack_half}]
+    supply_stack $mirror_right vddh right [expr {$y - $stack_half}] [expr {$y + $stack_half}]
     if {$row >= 0 && $row <= 3} {
-        track xa [expr {$y - 9.7}] [expr {$y - 8.5}]
-        track xb [expr {$y + 8.5}] [expr {$y + 9.7}]
+        track xa [expr {$y - 19.7}] [expr {$y - 18.5}]
+        track xb [expr {$y + 18.5}] [expr {$y + 19.7}]
     }
 }
 
 # gate tracks between main rows
 for {set row -1} {$row <= 3} {incr row} {
     set y [main_y $row]
-    track pin [expr {$y + 10.27}] [expr {$y + 11.73}]
+    track pin [expr {$y + 20.27}] [expr {$y + 21.73}]
 }
 
 foreach device $mirror {
@@ -361,14 +370,14 @@ foreach device $mirror {
     if {$level eq "m"} {
         set y [main_y $row]
         place dilstim_core_pmain $name main $x $y
-        foreach offset $main_columns role {s d s d s} {
+        foreach offset $main_columns role {s d s} {
             set cx [expr {$x + $offset}]
             if {$role eq "s"} {
                 stripe_via $cx [expr {$y - 0.3}] [expr {$y + 0.3}]
             } elseif {$side eq "a"} {
-                stripe_via $cx [expr {$y - 9.4}] [expr {$y - 8.8}]
+                stripe_via $cx [expr {$y - 19.4}] [expr {$y - 18.8}]
             } elseif {$side eq "b"} {
-                stripe_via $cx [expr {$y + 8.8}] [expr {$y + 9.4}]
+                stripe_via $cx [expr {$y + 18.8}] [expr {$y + 19.4}]
             } else {
                 stripe_via $cx [expr {$y - 0.3}] [expr {$y + 0.3}]
             }
@@ -377,11 +386,11 @@ foreach device $mirror {
             via via2 [expr {$x + $offset - 0.25}] [expr {$y - 0.25}] [expr {$x + $offset + 0.25}] [expr {$y + 0.25}]
         }
         if {$side eq "d"} {
-            rect m1 [expr {$x - 0.115}] [expr {$y + 9.9}] [expr {$x + 0.115}] [expr {$y + 10.3}]
-            rect m1 [expr {$x - 0.115}] [expr {$y - 10.3}] [expr {$x + 0.115}] [expr {$y - 9.9}]
+            rect m1 [expr {$x - 0.115}] [expr {$y + 19.9}] [expr {$x + 0.115}] [expr {$y + 20.3}]
+            rect m1 [expr {$x - 0.115}] [expr {$y - 20.3}] [expr {$x + 0.115}] [expr {$y - 19.9}]
         } else {
-            via via1 [expr {$x - 0.3}] [expr {$y + 10.32}] [expr {$x + 0.3}] [expr {$y + 10.58}]
-            via via1 [expr {$x - 0.3}] [expr {$y - 10.58}] [expr {$x + 0.3}] [expr {$y - 10.32}]
+            via via1 [expr {$x - 0.3}] [expr {$y + 20.32}] [expr {$x + 0.3}] [expr {$y + 20.58}]
+            via via1 [expr {$x - 0.3}] [expr {$y - 20.58}] [expr {$x + 0.3}] [expr {$y - 20.32}]
         }
     }
 }
@@ -399,7 +408,7 @@ for {set row 0} {$row <= 3} {incr row} {
 }
 for {set row -1} {$row <= 3} {incr row} {
     set y [cascode_y $row]
-    track vcp [expr {$y + 5.27}] [expr {$y + 6.73}]
+    track vcp [expr {$y + 20.27}] [expr {$y + 21.73}]
 }
 
 foreach device $mirror {
@@ -422,11 +431,11 @@ foreach device $mirror {
             incr k
         }
         if {$side eq "d"} {
-            rect m1 [expr {$x - 0.115}] [expr {$y + 4.9}] [expr {$x + 0.115}] [expr {$y + 5.3}]
-            rect m1 [expr {$x - 0.115}] [expr {$y - 5.3}] [expr {$x + 0.115}] [expr {$y - 4.9}]
+            rect m1 [expr {$x - 0.115}] [expr {$y + 19.9}] [expr {$x + 0.115}] [expr {$y + 20.3}]
+            rect m1 [expr {$x - 0.115}] [expr {$y - 20.3}] [expr {$x + 0.115}] [expr {$y - 19.9}]
         } else {
-            via via1 [expr {$x - 0.3}] [expr {$y + 5.32}] [expr {$x + 0.3}] [expr {$y + 5.58}]
-            via via1 [expr {$x - 0.3}] [expr {$y - 5.58}] [expr {$x + 0.3}] [expr {$y - 5.32}]
+            via via1 [expr {$x - 0.3}] [expr {$y + 20.32}] [expr {$x + 0.3}] [expr {$y + 20.58}]
+            via via1 [expr {$x - 0.3}] [expr {$y - 20.58}] [expr {$x + 0.3}] [expr {$y - 20.32}]
         }
     }
 }
@@ -438,28 +447,24 @@ rect nwell [expr {$ring_left - 0.4}] [expr {$mirror_bottom - 0.4}] [expr {$ring_
 ring n $ring_left $mirror_bottom $ring_right $mirror_top 0.9
 set centres {}
 for {set row -1} {$row <= 4} {incr row} {
-    lappend centres [main_y $row]
+    set y [main_y $row]
+    lappend centres [expr {$y - 14.0}] $y [expr {$y + 14.0}]
 }
 for {set row 0} {$row <= 3} {incr row} {
-    lappend centres [cascode_y $row]
+    set y [cascode_y $row]
+    lappend centres [expr {$y - 14.0}] $y [expr {$y + 14.0}]
 }
+
+# The tap strips reach vddh through the ring alone. Vias to every row's strap would
+# mesh the supply, and the rc netlist would carry more than twice the resistors.
 for {set gap 0} {$gap <= 10} {incr gap} {
     set x [expr {[mirror_x [expr {$gap - 1}]] - $column_pitch / 2.0}]
     tap n [expr {$x - 0.3}] $mirror_bottom [expr {$x + 0.3}] $mirror_top $centres
-    for {set row -1} {$row <= 4} {incr row} {
-        set y [main_y $row]
-        stripe_via $x [expr {$y - 0.3}] [expr {$y + 0.3}]
-    }
-    for {set row 0} {$row <= 3} {incr row} {
-        set y [cascode_y $row]
-        stripe_via $x [expr {$y - 0.3}] [expr {$y + 0.3}]
-    }
 }
-tap n $ring_left 43.0 $ring_right 43.6 [spaced [expr {$ring_left + 2.0}] [expr {$ring_right - 2.0}] 23.0]
 
 # vddh enters in the middle of a metal5 strap that feeds both buses alike
-set feed_y1 168.0
-set feed_y2 179.0
+set feed_y1 [expr {[main_y 4] + 3.0}]
+set feed_y2 [expr {[main_y 4] + 14.0}]
 
 foreach net $mirror_nets {
     foreach buses [list $mirror_left $mirror_right] {
@@ -482,8 +487,9 @@ ring p $guard_left [expr {$mirror_bottom - 2.3}] $guard_right [expr {$mirror_top
 
 # dac
 
-set dac_x0 [expr {$guard_right - 0.9 + 34.0}]
-set dac_y0 61.0
+# centred under the mirror, with its ring's top side on the guard ring's bottom side
+set dac_x0 -41.5
+set dac_y0 [expr {$mirror_bottom - 2.3 + 0.9 - 9.5 - 64.0}]
 set dac_pitch_x 11.6
 set dac_pitch_y 16.0
 proc dac_x {column} {
@@ -497,8 +503,8 @@ set dac_nets {vsum b0 b1 b2 b3 b4 vbn vss}
 set dac_widths {1.4 1.4 1.4 1.4 1.4 1.4 1.4 3.0}
 set dac_left [bus_set [expr {$dac_x0 - 17.0}] -1 $dac_nets $dac_widths]
 set dac_right [bus_set [expr {$dac_x0 + 100.0}] 1 $dac_nets $dac_widths]
-set dac_bottom 35.6
-set dac_top 134.5
+set dac_bottom [expr {[dac_y -1] - 9.4}]
+set dac_top [expr {[dac_y 4] + 9.5}]
 set bit_tracks {b0 -0.8 b1 0.5 b2 1.8 b3 3.1 b4 4.4 vss 5.7}
 
 proc dac_track {net y1 y2} {
@@ -564,10 +570,11 @@ for {set row -1} {$row <= 4} {incr row} {
     }
 }
 
-# dac substrate taps between columns and the ring under the vss buses
+# dac substrate taps between columns and the ring under the vss buses, which alone feeds them
 set dac_ring_left [lindex [ring_under $dac_left vss left] 0]
 set dac_ring_right [lindex [ring_under $dac_right vss right] 1]
-ring p $dac_ring_left $dac_bottom $dac_ring_right $dac_top 0.9
+# The top side is the mirror's guard ring, whose contacts would crowd a second set.
+ring p $dac_ring_left $dac_bottom $dac_ring_right $dac_top 0.9 {left right bottom}
 set strips [list [expr {[dac_x -1] - 5.0}]]
 for {set column -1} {$column <= 8} {incr column} {
     lappend strips [expr {[dac_x $column] + 6.55}]
@@ -578,10 +585,6 @@ for {set row -1} {$row <= 4} {incr row} {
 }
 foreach x $strips {
     tap p [expr {$x - 0.3}] $dac_bottom [expr {$x + 0.3}] $dac_top $centres
-    for {set row -1} {$row <= 4} {incr row} {
-        set y [dac_y $row]
-        stripe_via $x [expr {$y - 6.0}] [expr {$y - 5.4}]
-    }
 }
 
 foreach net $dac_nets {
@@ -595,7 +598,7 @@ foreach net $dac_nets {
 set number 0
 foreach net {vsum vbn b0 b1 b2 b3 b4} {
     lassign [dict get $dac_left $net] x1 x2
-    label_port $net metal4 $x1 [expr {$dac_top - 6.0}] $x2 $dac_top [incr number]
+    label_port $net metal4 $x1 $dac_bottom $x2 [expr {$dac_bottom + 6.0}] [incr number]
 }
 foreach net {pin pout vcp} {
     lassign [dict get $mirror_left $net] x1 x2
@@ -603,7 +606,7 @@ foreach net {pin pout vcp} {
 }
 label_port vddh metal5 -5.0 [expr {$feed_y1 + 0.2}] 5.0 [expr {$feed_y2 - 0.2}] [incr number]
 lassign [dict get $dac_left vss] x1 x2
-label_port vss metal4 $x1 [expr {$dac_top - 6.0}] $x2 $dac_top [incr number]
+label_port vss metal4 $x1 $dac_bottom $x2 [expr {$dac_bottom + 6.0}] [incr number]
 
 # source wiring of each mirror side
 
@@ -612,7 +615,7 @@ label_port vss metal4 $x1 [expr {$dac_top - 6.0}] $x2 $dac_top [incr number]
 # share the strap, the buses and the rows, and each row and column holds as many A as B
 # units, so drops that follow only x or only y fall on both sides alike.
 proc source_resistance {} {
-    global kit mirror mirror_left feed_y1 feed_y2 strap_m2 strap_m3
+    global kit mirror mirror_left feed_y1 feed_y2 strap_m2 strap_m3 stack_half
     set m2 [dict get $kit sheet,m2]
     set m3 [dict get $kit sheet,m3]
     set m4 [dict get $kit sheet,m4]
@@ -648,7 +651,7 @@ proc source_resistance {} {
         set below [expr {$below - $row_current}]
         set above $y
     }
-    set junction [expr {[dict get $kit cut,via3] / [cut_count via3 [expr {$x2 - $x1 - 2.1}] 2.0]}]
+    set junction [expr {[dict get $kit cut,via3] / [cut_count via3 [expr {$x2 - $x1 - 2.1}] [expr {2 * $stack_half - 0.2}]]}]
 
     # row strap, metal2 and metal3 in parallel, fed at both ends
     set per_length [expr {1.0 / (2 * $strap_m2 / $m2 + 2 * $strap_m3 / $m3)}]
@@ -656,13 +659,12 @@ proc source_resistance {} {
     set b $bus_x
     set span [expr {$b - $a}]
 
-    # unit: each source stripe is fed by a via1 at its middle and carries its contacts'
-    # current along 9.7 um of metal1 each way; the middle stripe serves two
-    # fingers and the outer ones one, so the mean finger sees 3/8 of a stripe
+    # unit: each source stripe is fed by a via1 at its middle, carries its contacts'
+    # current along 19.7 um of metal1 each way and serves one finger, half the unit
     set m1 [dict get $kit sheet,m1]
     set stripe [expr {[dict get $kit cut,via1] / [cut_count via1 0.26 0.6] \
-        + $m1 * 9.7 / 0.23 / 3.0 / 2.0 + [dict get $kit cut,mcon] / [cut_count mcon 0.17 19.88]}]
-    set unit [expr {0.375 * $stripe}]
+        + $m1 * 19.7 / 0.23 / 3.0 / 2.0 + [dict get $kit cut,mcon] / [cut_count mcon 0.17 39.88]}]
+    set unit [expr {0.5 * $stripe}]
 
     set sums [dict create a 0.0 b 0.0]
     set counts [dict create a 0 b 0]

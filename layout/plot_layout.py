@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "dilstim_core.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "dilstim_core.png"))
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--size", type=int, default=1400, help="longer side in pixels")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -46,9 +46,11 @@ def main():
     view.max_hier()
 
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-    height = round(args.width * box.height() / box.width())
+    scale = args.size / max(box.width(), box.height())
+    width = round(box.width() * scale)
+    height = round(box.height() * scale)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(args.out, args.width, height, 0, 0, 0, box, False)
+    view.save_image_with_options(args.out, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
