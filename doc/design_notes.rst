@@ -155,10 +155,23 @@ Whole-channel benches slowed by the fingers
    against 192 in the schematic. One pulse run at tt (two transients, code 31 and
    code 1, one thread each, on a loaded machine) took 8.1 CPU minutes on the
    schematic, 18.4 with the core extracted with capacitance only and 18.8 with
-   resistance and capacitance. Wire resistance therefore costs 2 %, and the
-   channel's benches keep ``parasitics = "rc"``, but the finger count more than
-   doubled every whole-channel run. The units were redrawn with fewer, wider
-   fingers.
+   resistance and capacitance. Wire resistance cost only 2 % there, but the
+   finger count more than doubled every whole-channel run. The units were
+   redrawn with fewer, wider fingers (main devices 2 of 40 um, cascodes 4 of
+   40 um), which left 432 transistors and 8,330 wire resistors, and one
+   operating point of the core bench fell from 26 to 29 s to 4 to 5 s. A DAC unit
+   of one 28 um finger was tried and dropped: Magic's resistance extraction puts
+   about 50 ohm of diffusion between each terminal of a single finger and its
+   contacts, and with the wiring the full scale fell from 310.5 to 305.1 uA.
+
+Wire resistance in the channel's benches
+   The dnl bench solves 32 operating points of the whole channel. With the
+   redrawn core extracted with wire resistance, one dnl run at tt had used 3.2
+   CPU minutes and was still running, while the whole dnl command with the core
+   extracted with capacitance only took 1.2 CPU minutes, extraction included.
+   signoff/dilstim.toml therefore takes the core with capacitance only, and
+   signoff/core.toml judges the mirror with its wire resistance (row
+   core_mirror).
 
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its

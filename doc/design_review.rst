@@ -152,6 +152,41 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        units, and its tests fail on a point-symmetric-only table, on two
        exchanged units and on an LSB off the centre; the gradient step's
        core case (bits 2 to 4 within 0.01 LSB under the test gradient).
+   * - R12
+     - vddl held between about 1.0 and 1.25 V was above the vddl detector's
+       release but too low for the level shifters' 3.2/0.5 pull-downs. At
+       ss -20 C with vddl held at 1.15 V from 50 us into CATH, cath_h stayed
+       high after the logic ended CATH and 109 nC flowed with no anodic
+       phase. The collapse bench crossed the band in 0.3 us and missed it.
+     - high
+     - The shifters were made to flip below the detector's trip instead of
+       moving the trip: latch pull-downs of 6.4/0.5 against cross-coupled
+       loads of 0.42/4, and input inverters of 1.8 V devices on vddl. They
+       flip down to vddl 0.58 to 0.97 V over the corners, at vddh 3.0 and
+       5.0 V alike, while the detector trips at 0.88 to 1.11 V (vddh 3.0 V)
+       and 1.21 to 1.44 V (vddh 5.0 V).
+     - trip bench (rows trip_margin and trip_headroom with 20 mismatch
+       samples at ss_cold and fs_cold, trip_margin_corners and
+       trip_headroom_corners at every corner, both supply ends); brownout
+       bench with vddl held at 1.1 and 1.3 V at ss_cold and fs_cold, vddh
+       3.0 and 5.0 V (rows brownout_charge and brownout_residual); the hold
+       levels 1.0 to 1.4 V in 0.05 V steps by ``make brownout-sweep``,
+       outside CI; sf and fs at 85 C in the crossings.
+   * - R14
+     - pout and the output cascodes' sources sat at vddh while S_anout was
+       open and dumped about 8 pC into the electrode when it closed (12 pC at
+       vddh 5.0 V): -0.8 to -1.0 % imbalance at code 1 without mismatch.
+     - medium
+     - In PRE the mirror output runs into ret through S_dump, so pout waits
+       near the electrode's voltage. S_dump is released by a delayed copy of
+       anout_hb, so S_anout closes before the dump opens. The dump is armed
+       by S_cath's gate and cleared by the short, so it does not run in WARM,
+       where a mirror output that stops at the cathodic edge would kick the
+       bias.
+     - rows imbalance_code1 (code 1, tph 100) and imbalance_short_phase
+       (code 31, tph 10), no mismatch, every corner, vddh 3.0 and 5.0 V,
+       within 0.3 %; ``make edge-mismatch`` outside CI (codes 1 and 4, 20
+       samples at ss_cold).
    * - S1
      - With en tied to vddl, en is never low while the logic has supply, so
        the asynchronous clear never acts. The registers can power up in ANOD
@@ -176,11 +211,12 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        drawn mirror with 3 ohm more source wiring on one side adds 0.85 % and
        still passes DRC, LVS and every schematic row.
      - high
-     - A configuration of kind analog for the drawn dilstim_core, running
-       pulse and dnl on the extracted core with wire resistance, under the
-       same limits.
-     - not built yet: the layout and its configuration are on the pending
-       list.
+     - The drawn core is the leaf cell of the channel's configuration, and a
+       configuration of kind analog judges its mirror with wire resistance.
+     - signoff/core.toml: DRC in Magic and KLayout, LVS, and row core_mirror
+       on the core extracted with wire resistance, 20 samples at each corner;
+       the channel's imbalance and DNL rows on the extracted core (with
+       capacitance only, see the design notes).
    * - S4
      - start was neither edge nor level, with no minimum width. A level
        reading gives a second pulse for a long strobe, and plain sampling
