@@ -186,7 +186,9 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - rows imbalance_code1 (code 1, tph 100) and imbalance_short_phase
        (code 31, tph 10), no mismatch, every corner, vddh 3.0 and 5.0 V,
        within 0.3 %; ``make edge-mismatch`` outside CI (codes 1 and 4, 20
-       samples at ss_cold).
+       samples at ss_cold), run once on the schematic before the drawn core
+       joined the channel: -1.07 to +1.18 % at code 1 and -0.87 to +0.99 %
+       at code 4, mean plus or minus three sigma, both within 1.5 %.
    * - S1
      - With en tied to vddl, en is never low while the logic has supply, so
        the asynchronous clear never acts. The registers can power up in ANOD
