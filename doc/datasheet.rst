@@ -14,10 +14,13 @@ The analog blocks run from vddh (3.0 to 5.0 V) on g5v0d10v5 devices. The
 sequencer runs from vddl (1.8 V +/- 10 %) and reaches the electrode switches and
 the DAC's unit switches through cross-coupled level shifters.
 
-Every figure in this document is from a schematic simulation with junction
-areas and estimated wire loads. No layout is drawn yet, so no figure is
-extracted, and the real-number model is not built. The run that made each
-figure is named beside it.
+The DAC array and the PMOS mirror (dilstim_core) are drawn, and every
+whole-channel figure in this document is simulated with that core extracted
+from its layout with its wiring capacitance, and the other blocks as schematics
+with junction areas and estimated wire loads. Such figures are marked
+"extracted core". The core's own mirror row is judged on the core extracted
+with wire resistance as well. The real-number model is not built, so no figure
+comes from a model. The run that made each figure is named beside it.
 
 Ports
 -----
@@ -69,9 +72,10 @@ Ports
 Operation
 ---------
 
-Every output of the sequencer is registered. The timing words are loaded into
-a down-counter at the start of each phase, and code, tph, tgap and tsh must stay
-constant while a pulse runs.
+Every output of the sequencer is registered. code and tph are held from the
+accepted start edge and serve both phases, so a host that rewrites them during a
+pulse cannot unbalance it. tgap and tsh are loaded into the down-counter when
+their state begins.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +130,9 @@ mirror before the anodic phase. From en rising to IDLE takes 1027 cycles, and
 the shortest short between two pulses is tsh + 1 cycles.
 
 The sequencer is cleared asynchronously whenever en is low or the vddl detector
-reports vddl low (it releases at about 1.0 V with vddh at 3.0 V and 1.3 to 1.45 V at 5.0 V), so every power-up passes through STANDBY and WAKE,
+reports vddl low (it trips at 0.88 to 1.11 V with vddh at 3.0 V and 1.21 to
+1.44 V at 5.0 V, while the level shifters keep flipping down to 0.58 to 0.97 V),
+so every power-up passes through STANDBY and WAKE,
 also with en tied to vddl. WAKE keeps the electrode shorted for more than five
 time constants of the short with the bench load (1 kohm and 100 nF, about
 100 us) before a start is taken, so an aborted pulse leaves no charge for the
@@ -263,8 +269,10 @@ excludes it, and the system is expected to switch the reference off.
 Limits of this release
 ----------------------
 
-The following are not built yet and stand in ``signoff/pending``: the drawn
-core and its gradient step, a configuration of kind analog that holds imbalance
-and DNL on the extracted core with wire resistance, the real-number model, the
-sequencer's place-and-route flow, and the planted faults in the layout and in
-a circuit figure of the model. The clock-stop case is a listed miss.
+The following are not built yet and stand in ``signoff/pending``: the
+real-number model, the sequencer's place-and-route flow, the gate-level
+sequencer in the standby and supply benches, and the planted fault in a circuit
+figure of the model. The clock-stop case is a listed miss. The gradient rows of
+the drawn core stand open because the sign-off command cannot apply a
+per-device gradient to its flat netlist, and the same case runs as a project
+test.
