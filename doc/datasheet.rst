@@ -266,6 +266,26 @@ In standby the reference keeps flowing into iref from its own supply, through a
 path to vss that draws nothing from vddh. The datasheet's standby figure
 excludes it, and the system is expected to switch the reference off.
 
+Layout
+------
+
+The drawn core, dilstim_core, holds the PMOS mirror above the DAC array in
+160.6 by 527.7 um (85,003 um2, from the core configuration's LVS). The mirror's
+main devices (80/4.7, two fingers) and cascodes (160/1, four fingers) are 16
+units a side in the 4 by 8 second-order central-symmetric pattern inside dummy
+units. The DAC's 31 units and spare (28/3.6, two fingers) follow the placement of
+scripts/gen_dac.py inside a ring of dummies. layout/dilstim_core.tcl draws it from
+the kit's device generators and wires it, and ``make layout`` writes it to
+build/layout/.
+
+.. image:: dilstim_core.png
+   :width: 160px
+
+In signoff/core.toml it passes Magic's and KLayout's DRC with no error and
+matches its schematic in LVS (``signoff run signoff/core.toml``). Both mirror sides
+reach vddh through the same feed and row straps, 1.76 ohm each as estimated by
+the layout script.
+
 Limits of this release
 ----------------------
 
