@@ -14,13 +14,13 @@ The analog blocks run from vddh (3.0 to 5.0 V) on g5v0d10v5 devices. The
 sequencer runs from vddl (1.8 V +/- 10 %) and reaches the electrode switches and
 the DAC's unit switches through cross-coupled level shifters.
 
-The DAC array and the PMOS mirror (dilstim_core) are drawn, and every
-whole-channel figure in this document is simulated with that core extracted
-from its layout with its wiring capacitance, and the other blocks as schematics
-with junction areas and estimated wire loads. Such figures are marked
-"extracted core". The core's own mirror row is judged on the core extracted
-with wire resistance as well. The real-number model is not built, so no figure
-comes from a model. The run that made each figure is named beside it.
+The DAC array and the PMOS mirror (dilstim_core) are drawn. Their mirror row is
+judged on the core extracted from its layout with wire resistance and
+capacitance, and is marked "extracted". Every whole-channel figure is from the
+schematics, with junction areas, estimated wire loads between the blocks, and
+the core's schematic, which carries no wire loads of its own because it is the
+layout's LVS reference. The real-number model is not built, so no figure comes
+from a model. The run that made each figure is named beside it.
 
 Ports
 -----

@@ -213,12 +213,12 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        drawn mirror with 3 ohm more source wiring on one side adds 0.85 % and
        still passes DRC, LVS and every schematic row.
      - high
-     - The drawn core is the leaf cell of the channel's configuration, and a
-       configuration of kind analog judges its mirror with wire resistance.
+     - A configuration of kind analog judges the drawn core's mirror with
+       wire resistance. The channel's imbalance and DNL rows on the extracted
+       core are not done, because those benches took CI past its time (see
+       the design notes), and stand in the pending list.
      - signoff/core.toml: DRC in Magic and KLayout, LVS, and row core_mirror
-       on the core extracted with wire resistance, 20 samples at each corner;
-       the channel's imbalance and DNL rows on the extracted core (with
-       capacitance only, see the design notes).
+       on the core extracted with wire resistance, 20 samples at each corner.
    * - S4
      - start was neither edge nor level, with no minimum width. A level
        reading gives a second pulse for a long strobe, and plain sampling
