@@ -170,8 +170,7 @@ Wire resistance in the channel's benches
    CPU minutes and was still running, while the whole dnl command with the core
    extracted with capacitance only took 1.2 CPU minutes, extraction included.
    With capacitance only, though, one pulse run of the redrawn core took 6.5 CPU
-   minutes against about 3 on the schematic (tt, eight runs in parallel on a
-   loaded machine), and the first eight pulse runs of a clean-clone CI run used
+   minutes (tt, eight runs in parallel on a loaded machine), and the first eight pulse runs of a clean-clone CI run used
    9.9 of their 10 minutes. The pulse bench runs about 90 times in CI, so the
    channel's benches stay on the core's schematic, and signoff/core.toml judges
    the drawn mirror with its wire resistance (row core_mirror). The extracted
@@ -179,8 +178,9 @@ Wire resistance in the channel's benches
 
 Slower schematic pulse runs
    A schematic pulse run took 67 to 87 s in CI before the bridge gained the dump
-   path and the stronger level shifters, and about 3 CPU minutes after, on a
-   loaded machine. The cause was not isolated.
+   path and the stronger level shifters. After, one schematic run at tt (code 1)
+   had used 2.3 CPU minutes at 3 minutes on a loaded machine when it was
+   stopped. The cause was not isolated.
 
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its
