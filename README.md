@@ -42,8 +42,9 @@ the bridge changes of the design review's cases R12 and R14, and have not been r
 |---|---|---|---|---|
 | Extracted mirror error, 3 sigma (core_mirror) | within 1.5 % (stretch 0.75 %) | +0.54 % / -0.51 % | tt | extracted (rc), mismatch, core.toml |
 | Core DRC (Magic and KLayout) and LVS | 0 errors, match | 0, match (192 devices, 12 ports) | | layout, core.toml |
-| Charge imbalance, code 1, no mismatch (imbalance_code1) | within 0.3 % | -0.10 % | fs_cold, 5.0 V | schematic, R14 runs |
-| Charge imbalance, 10 us phases (imbalance_short_phase) | within 0.3 % | +0.066 % | fs_cold, 3.0 V | schematic, R14 runs |
+| Charge imbalance, code 1, no mismatch (imbalance_code1) | within 0.3 % | -0.10 % | fs_cold, 5.0 V | schematic, `signoff sim` of pulse at fs_cold |
+| Charge imbalance, 10 us phases (imbalance_short_phase) | within 0.3 % | +0.066 % | fs_cold, 3.0 V | schematic, `signoff sim` of pulse at fs_cold |
+| Charge imbalance, full scale, no mismatch | (within 1.5 % with mismatch) | +0.009 % | ss_cold (tt, ff_hot, fs_cold below) | schematic, pulse runs of a clean-clone CI run that was stopped before its end |
 | Detector trip above the shifters' limit (trip_margin_corners) | at least 50 mV | 141 mV | sf_cold, 3.0 V | schematic, crossings run |
 | Detector trip below 1.62 V (trip_headroom_corners) | at least 100 mV | 225 mV | ss_cold, passives low, 5.0 V | schematic, crossings run |
 | Standby at vddh 5.0 V, 85 C (standby_5v) | 1 uA | 0.226 uA | ff, vddl 1.62 V | schematic, crossings run |
