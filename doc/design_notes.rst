@@ -80,6 +80,25 @@ No model for long devices
    g5v0d10v5 devices longer than 20.2 um have no model bin ("could not find a
    valid modelname"). Long devices are series stacks of L = 20 um.
 
+Shifters stopped flipping above the detector's trip
+   With N 3.2/0.5 pull-downs against P 1/0.5 loads, the level shifters stopped
+   flipping at vddl 1.24 to 1.27 V, above the vddl detector's trip, so a vddl held
+   in between left a phase running. The latches now use N 6.4/0.5 against
+   cross-coupled P 0.42/4 and flip down to vddl 0.58 to 0.97 V at vddh 3.0 and
+   5.0 V alike (trip bench).
+
+Input inverters on vddl
+   A thick-oxide PMOS in the shifters' input inverter (|VT| 1.05 V at sf -20 C)
+   could not lift its output below vddl 0.92 V. The input inverters are 1.8 V
+   devices. Their PMOS is 0.25 um long, because at 0.15 um it leaked 57 nA at ff
+   85 C.
+
+Dump path in WARM
+   The pout dump to ret first ran in WARM as well as in PRE. A mirror output that
+   stops conducting at the cathodic edge kicks vcp and vsref, and the cathodic
+   current then settled in 1.3 us instead of 0.1 us. The dump is armed by S_cath's
+   gate and cleared by the short, so it runs in PRE only.
+
 Sink
 ----
 
