@@ -40,13 +40,14 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeter) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.vddl_ok)
+save i(vmeter) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.shrt) v(xch.xdut.vddl_ok)
 tran 50n 2150u 1030u 200n
 let i_load = i(vmeter)
 let elec_ret = v(elec) - v(ret)
 let vddl = v(vddl)
 let cath = v(xch.xdut.cath)
+let shrt = v(xch.xdut.shrt)
 let vddl_ok = v(xch.xdut.vddl_ok)
-wrdata brownout.dat i_load elec_ret vddl cath vddl_ok
+wrdata brownout.dat i_load elec_ret vddl cath shrt vddl_ok
 .endc
 .end

@@ -502,13 +502,17 @@ def brownout(directory):
 
     The logic ends the phase by its count or, once the vddl detector trips, by the
     clear that vddl_ok brings; either way the phase ends at the one falling edge of
-    the sequencer's cath, judged at half of vddl as it then is. Only current of the
-    cathodic sign counts after that edge, as in the collapse bench; the residual is
-    read 1 ms after it. returned_nc is the charge of the anodic sign after the phase
-    (the anodic phase, or the short's return), and tripped is 1 where vddl_ok fell.
+    the sequencer's cath, judged at half of vddl as it then is. Current of the
+    cathodic sign counts from that edge until the logic next closes the short (the
+    first rise of its shrt after the phase began), or to the end of the record if it
+    never does: the short's return of a pulse's residue, of either sign, is wanted.
+    The residual is read 1 ms after the phase's end. returned_nc is the charge of the
+    anodic sign after the phase (the anodic phase, or the short's return), and
+    tripped is 1 where vddl_ok fell.
     """
-    time, current, vdiff, vddl, cath, ok = read_table(
-        os.path.join(directory, "brownout.dat"), ["time", "i_load", "elec_ret", "vddl", "cath", "vddl_ok"])
+    time, current, vdiff, vddl, cath, shrt, ok = read_table(
+        os.path.join(directory, "brownout.dat"),
+        ["time", "i_load", "elec_ret", "vddl", "cath", "shrt", "vddl_ok"])
     check_time(time)
     rises = logic_edges(time, cath, vddl, True)
     falls = logic_edges(time, cath, vddl, False)
@@ -517,11 +521,14 @@ def brownout(directory):
     end = falls[0]
     if end + 1e-3 > time[-1]:
         raise MeasureError("the record ends before 1 ms after the cathodic phase")
+    shorts = [t for t in logic_edges(time, shrt, vddl, True) if t > rises[0]]
+    stop = max(end, shorts[0]) if shorts else time[-1]
     tripped = 1.0 if logic_edges(time, ok, vddl, False) else 0.0
     return [
-        ("late_pc", max(0.0, -integrate(time, current, end, time[-1], lambda v: min(v, 0.0)) * 1e12)),
+        ("late_pc", max(0.0, -integrate(time, current, end, stop, lambda v: min(v, 0.0)) * 1e12)),
         ("resid_mv", abs(interpolate(time, vdiff, end + 1e-3)) * 1e3),
         ("returned_nc", integrate(time, current, end, time[-1], lambda v: max(v, 0.0)) * 1e9),
+        ("late_window_us", (stop - end) * 1e6),
         ("cath_us", (end - rises[0]) * 1e6),
         ("tripped", tripped),
         ("vhold_v", vddl[-1]),

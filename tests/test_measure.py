@@ -386,24 +386,29 @@ def test_trip_detector_not_held(tmp_path):
         measure.trip(str(tmp_path))
 
 
-def brownout_rows(hold, stuck, tripped=False):
-    """vddl sags to hold at 100 us; the cathodic phase runs 50..150 us (or ends at the trip, 102 us);
-    a stuck switch keeps sinking 311 uA for 20 us after the phase's end."""
+def brownout_rows(hold, stuck, tripped=False, return_current=0.0):
+    """vddl sags to hold at 100 us; the cathodic phase runs 50..150 us (or ends at the trip, 102 us)
+    and the short closes 104 us after the phase (at once after a trip); a stuck switch keeps
+    sinking 311 uA for 20 us after the phase's end; the short returns a residue as a current."""
     rows = []
     end = 102e-6 if tripped else 150e-6
-    for k in range(13001):
+    short = end if tripped else end + 104e-6
+    for k in range(30001):
         t = k * 0.1e-6
         vddl = VDDL if t < 100e-6 else max(hold, VDDL - (t - 100e-6) / 5e-6 * (VDDL - hold))
         cath = vddl if 50e-6 <= t < end else 0.0
+        shrt = vddl if t < 48e-6 or t >= short else 0.0
         ok = 0.0 if tripped and t >= 102e-6 else vddl
         current = -310e-6 if 50e-6 <= t < end else 0.0
         if stuck and end <= t < end + 20e-6:
             current = -311e-6
-        rows.append((t, current, 0.0, vddl, cath, ok))
+        if t >= short + 1e-6:
+            current = return_current
+        rows.append((t, current, 0.0, vddl, cath, shrt, ok))
     return rows
 
 
-BROWNOUT = ["time", "i_load", "elec_ret", "vddl", "cath", "vddl_ok"]
+BROWNOUT = ["time", "i_load", "elec_ret", "vddl", "cath", "shrt", "vddl_ok"]
 
 
 def test_brownout_stuck_phase(tmp_path):
@@ -412,6 +417,13 @@ def test_brownout_stuck_phase(tmp_path):
     assert result["late_pc"] == pytest.approx(311e-6 * 20e-6 * 1e12, rel=1e-2)
     assert result["tripped"] == 0
     assert result["cath_us"] == pytest.approx(100, abs=0.2)
+    assert result["late_window_us"] == pytest.approx(104, abs=0.2)
+
+
+def test_brownout_short_return_not_counted(tmp_path):
+    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.15, stuck=False, return_current=-2e-6))
+    result = figures(measure.brownout(str(tmp_path)))
+    assert result["late_pc"] < 10
 
 
 def test_brownout_tripped(tmp_path):
@@ -424,7 +436,7 @@ def test_brownout_tripped(tmp_path):
 
 
 def test_brownout_needs_one_phase(tmp_path):
-    rows = [(t, i, v, l, 0.0, o) for t, i, v, l, c, o in brownout_rows(1.15, stuck=False)]
+    rows = [(t, i, v, l, 0.0, h, o) for t, i, v, l, c, h, o in brownout_rows(1.15, stuck=False)]
     write(tmp_path, "brownout.dat", BROWNOUT, rows)
     with pytest.raises(measure.MeasureError):
         measure.brownout(str(tmp_path))
