@@ -151,7 +151,11 @@ Performance
 -----------
 
 Figures are at vddh 3.0 V, code 31 and 100 us phases unless stated, from
-``signoff run signoff/dilstim.toml`` on the schematic. Mismatch rows give the
+``signoff run signoff/dilstim.toml`` on the schematic, in its last complete run,
+which came before the bridge gained the dump path and the stronger level shifters
+(design review cases R12 and R14) and before the cold fs corner was added. They
+have not been renewed since. The rows that those changes added are in the
+README with the runs that made them. Mismatch rows give the
 mean plus or minus three sigma of 20 fixed-seed samples at each corner. The
 corners are tt (27 C, vddl 1.8 V), ss_cold (-20 C, vddl 1.62 V, resistors and
 capacitors high) and ff_hot (85 C, vddl 1.98 V, low).
