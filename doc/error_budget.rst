@@ -104,6 +104,15 @@ ABBAABBA, BAABBAAB, BAABBAAB, ABBAABBA (row 0 at the bottom, A the input side). 
 sides have equal sums of x, y, x², y² and xy about the array centre, and the lowest residual
 is in the fourth-order x²y² term.
 
+On the drawn core, the gradient step (layout/gradient.tcl) gives every
+transistor of a hierarchical Magic extraction its own threshold offset from
+dVT = a x + b y + c x² + d y² + e xy, with 5 mV per 100 um along x and y and
+5 mV at 100 um in each second-order term. The mirror's error moves by 0.0022 %
+and bits 2 to 4 by at most 0.0001 LSB (tests/test_gradient.py, extracted, no
+mismatch), against 0.11 to 0.26 % for the mirror with one input and one output
+unit exchanged. The gradient term of the table is therefore bounded well within
+its 0.05 %.
+
 The source output impedance term is simulated rather than estimated. With the output at
 vddh - 0.7 V the output cascode has 0.28 V (tt), 0.32 V (ss_cold) and 0.23 V (ff_hot), and the
 small-signal output resistance of the mirror is 4.8, 5.3 and 3.7 Mohm. At mid-rail it is 13 to
