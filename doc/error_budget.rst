@@ -109,7 +109,7 @@ transistor of a hierarchical Magic extraction its own threshold offset from
 dVT = a x + b y + c x² + d y² + e xy, with 5 mV per 100 um along x and y and
 5 mV at 100 um in each second-order term. The mirror's error moves by 0.0022 %
 and bits 2 to 4 by at most 0.0001 LSB (tests/test_gradient.py, extracted, no
-mismatch), against 0.11 to 0.26 % for the mirror with one input and one output
+mismatch), against -0.11 % for the mirror with one input and one output
 unit exchanged. The gradient term of the table is therefore bounded well within
 its 0.05 %.
 
