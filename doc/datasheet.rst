@@ -67,7 +67,8 @@ Ports
    * - ret
      - input
      - vddh/2
-     - return electrode, target of the short
+     - return electrode, target of the short; also takes the mirror output
+       (up to 310 uA) for the 2 cycles of PRE, while elec is open
 
 Operation
 ---------

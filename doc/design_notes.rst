@@ -99,6 +99,19 @@ Dump path in WARM
    current then settled in 1.3 us instead of 0.1 us. The dump is armed by S_cath's
    gate and cleared by the short, so it runs in PRE only.
 
+Anodic edge charge
+   With S_anout open the mirror output had nowhere to go, so pout and the output
+   cascodes' sources rose to vddh, and closing S_anout moved about 8 pC into the
+   electrode (12 pC at 5.0 V), -0.8 to -1.2 % of a code-1 phase. S_dump now carries
+   the mirror output to ret in PRE, so pout waits within 0.2 V of ret, where elec
+   sits at the anodic edge, and the edge term is about -0.15 pC.
+
+Make before break at 5.0 V
+   With pout at mid-rail, S_anout conducts only near the bottom of its gate swing.
+   Delay inverters of L 2 released the dump only 1.0 to 1.4 ns after S_anout began
+   to conduct at 5.0 V, and S_anout's gate coupling on the current probe had hidden
+   this. L 3 gives 2.2 to 3.5 ns.
+
 Sink
 ----
 
@@ -228,6 +241,10 @@ Simulation traps
   couples a 0.26 uA spike of a few nanoseconds into the open electrode, which
   read as settling of the cathodic edge (2.01 us). The cathodic edge is judged
   up to 50 ns before PRE, and a current still unsettled there fails the run.
+* The pulse deck's breakpoints and start time were written for tph 100. At tph 10
+  the clock edges were resolved within a time step, and the phases measured
+  10.008 and 9.988 us, about 0.2 % of imbalance. The marks now follow tph, tgap
+  and tsh, one source an edge.
 * A failed ``.meas`` keeps its old value. The bridge bench computes no skew
   when any shifter did not flip.
 
