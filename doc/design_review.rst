@@ -171,7 +171,13 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        bench with vddl held at 1.1 and 1.3 V at ss_cold and fs_cold, vddh
        3.0 and 5.0 V (rows brownout_charge and brownout_residual); the hold
        levels 1.0 to 1.4 V in 0.05 V steps by ``make brownout-sweep``,
-       outside CI; sf and fs at 85 C in the crossings.
+       outside CI; sf and fs at 85 C in the crossings. The same 36-run sweep
+       ran once with the brownout bench in a development configuration
+       (schematic core): at most 2.02 pC after the phase end and 0.017 mV
+       residual, all met; the old bridge read 32.4 nC at ss_cold, 3.0 V,
+       1.15 V. With 20 mismatch samples the trip margin at 3.0 V is at least
+       109 mV (sf_cold) and the headroom at 5.0 V at least 172 mV (fs_cold),
+       mean less three sigma.
    * - R14
      - pout and the output cascodes' sources sat at vddh while S_anout was
        open and dumped about 8 pC into the electrode when it closed (12 pC at
