@@ -7,6 +7,7 @@ abort: en low for 2 us at the end of CATH, then a second pulse after WAKE
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include circuits/dilstim_seq.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=4 tsh=4

@@ -7,6 +7,7 @@ clockstop: the clock stops 50 us into CATH with en high
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include benches/seq_wake128.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=4 tsh=4
@@ -18,11 +19,11 @@ rret ret_src ret 10
 xload elec load_ret randles
 vmeter load_ret ret 0
 xref iref 0 ref_source
-xclk clk 0 clock_source stop=1095u
+xclk clk 0 clock_source stop=199u
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+vstart start_src 0 pwl(0 0 144.37u 0 144.375u {vddl} 147.37u {vddl} 147.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
@@ -32,7 +33,7 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(clk) v(vddl)
-tran 50n 1300u 1030u 200n
+tran 50n 404u 134u 200n
 let i_load = i(vmeter)
 let clk = v(clk)
 let vddl = v(vddl)

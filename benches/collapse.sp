@@ -7,12 +7,13 @@ collapse: vddl falls to zero 50 us into CATH and stays down
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include benches/seq_wake128.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=4 tsh=4
 
 vddh vddh 0 {vdd}
-vddl vddl 0 pwl(0 {vddl} 1095u {vddl} 1100u 0)
+vddl vddl 0 pwl(0 {vddl} 199u {vddl} 204u 0)
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
 xload elec load_ret randles
@@ -22,7 +23,7 @@ xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+vstart start_src 0 pwl(0 0 144.37u 0 144.375u {vddl} 147.37u {vddl} 147.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
@@ -32,7 +33,7 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(elec) v(ret) v(vddl)
-tran 50n 2150u 1030u 200n
+tran 50n 1254u 134u 200n
 let i_load = i(vmeter)
 let elec_ret = v(elec) - v(ret)
 let vddl = v(vddl)

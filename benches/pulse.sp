@@ -7,6 +7,7 @@ pulse: one biphasic pulse into the randles load
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include benches/seq_wake128.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=4 tsh=4
@@ -31,7 +32,7 @@ cstart start 0 100f
 
 * phase edges: start rises 0.12 us after a clock edge and is sampled on the next two,
 * so WARM begins on the third, and every later edge follows from tph, tgap and tsh
-.param start_at = 1040.37u
+.param start_at = 144.37u
 .param warm_at = {start_at + 2.88u}
 .param cath_at = {warm_at + 2u}
 .param gap_at = {cath_at + tph*1u}
@@ -65,7 +66,7 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(xch.xdut.cath) v(xch.xdut.anin) v(xch.xdut.anout) v(vddl)
-tran 20n $&stop_at 1030u 100n
+tran 20n $&stop_at 134u 250n
 let i_load = i(vmeter)
 let cath = v(xch.xdut.cath)
 let anin = v(xch.xdut.anin)

@@ -7,6 +7,7 @@ standby: en low with the clock running, supply current and the reference pin
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include circuits/dilstim_seq.sp
 .include benches/fixture.sp
 
 vddh vddh 0 {vdd}

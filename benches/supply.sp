@@ -7,6 +7,7 @@ supply: enabled supply current in IDLE and in CATH, and the average over a pulse
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include benches/seq_wake128.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=255 tsh=4
@@ -21,7 +22,7 @@ xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 1040.37u 0 1040.375u {vddl} 1043.37u {vddl} 1043.375u 0)
+vstart start_src 0 pwl(0 0 144.37u 0 144.375u {vddl} 147.37u {vddl} 147.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
@@ -31,7 +32,7 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vddh) i(vddl) v(xch.xdut.cath) v(xch.xdut.anout) v(start) v(vddl)
-tran 20n 1520u 1020u 200n
+tran 20n 624u 124u 200n
 let i_supply = -(i(vddh) + i(vddl))
 let cath = v(xch.xdut.cath)
 let anout = v(xch.xdut.anout)

@@ -7,6 +7,7 @@ wake: power-up from zero, vddh first, vddl 20 us later, then en and two starts, 
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
+.include circuits/dilstim_seq.sp
 .include benches/fixture.sp
 
 .param code=31 tph=10 tgap=4 tsh=4

@@ -21,7 +21,8 @@ aseq [d_tsh7 d_tsh6 d_tsh5 d_tsh4 d_tsh3 d_tsh2 d_tsh1 d_tsh0 d_tgap7 d_tgap6 d_
 + d_tgap4 d_tgap3 d_tgap2 d_tgap1 d_tgap0 d_tph7 d_tph6 d_tph5 d_tph4 d_tph3 d_tph2
 + d_tph1 d_tph0 d_code4 d_code3 d_code2 d_code1 d_code0 d_vddl_ok d_start d_en d_clk]
 + [d_shrt d_anout d_anin d_cath d_bit4 d_bit3 d_bit2 d_bit1 d_bit0] dilstim_seq_cosim
-.model dilstim_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dilstim_seq.vvp"]
+* the model dilstim_seq_cosim comes from the deck: circuits/dilstim_seq.sp for the product
+* sequencer, or a bench build of it
 
 * logic to analog, then kit buffers on vddl
 aout [d_shrt d_anout d_anin d_cath d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]

@@ -1,6 +1,11 @@
 `timescale 1ns / 1ns
 
-module dilstim_seq (
+// WakeCycles is the product's 1024. Only the transistor-level benches that start from a
+// discharged electrode build a copy with a shorter WAKE (mk/rtl.mk); the wake, wake_tied
+// and abort benches, the sequencer benches and the flow keep 1024.
+module dilstim_seq #(
+  parameter int unsigned WakeCycles = 1024
+) (
   input  logic       clk,
   input  logic       en,
   input  logic       start,
@@ -16,7 +21,12 @@ module dilstim_seq (
   output logic       shrt
 );
 
-  localparam logic [9:0] WakeCycles = 10'd1023;
+  if (WakeCycles < 1 || WakeCycles > 1024) begin : g_wake_range
+    $error("dilstim_seq: WakeCycles must lie in 1 to 1024");
+  end
+
+  // the count runs from WakeCycles - 1 down to zero, one clock each
+  localparam logic [9:0] WakeLoad = 10'(WakeCycles - 1);
 
   typedef enum logic [3:0] {
     STANDBY,
@@ -87,7 +97,7 @@ module dilstim_seq (
     case (state)
       STANDBY: begin
         state_next = WAKE;
-        count_next = WakeCycles;
+        count_next = WakeLoad;
       end
 
       WAKE:

@@ -3,13 +3,15 @@
 // ngspice d_cosim wrapper. The instance lists the nodes MSB first, filling the
 // ports in the order declared here. The Icarus shim carries at most 32 bits a
 // port, so the clock has a port of its own.
-module dilstim_seq_cosim (
+module dilstim_seq_cosim #(
+  parameter int unsigned WakeCycles = 1024
+) (
   input  logic [31:0] pins_in,
   input  logic        clk_in,
   output logic [8:0]  pins_out
 );
 
-  dilstim_seq seq (
+  dilstim_seq #(.WakeCycles(WakeCycles)) seq (
     .tsh     (pins_in[31:24]),
     .tgap    (pins_in[23:16]),
     .tph     (pins_in[15:8]),
