@@ -4,7 +4,7 @@ EDGE_RECORD := build/signoff/edge.sim.pulse/spec
 
 # imbalance at codes 1 and 4 with 20 mismatch samples at ss_cold, beside the locked
 # full-scale row; CI does not repeat it, so its table is kept in runs/
-edge-mismatch: rtl
+edge-mismatch: rtl layout
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim runs/edge.toml pulse --corner ss_cold -j $(or $(JOBS),2); \
 	status=$$?; \
