@@ -201,18 +201,33 @@ Wire resistance in the channel's benches
    redrawn core extracted with wire resistance, one dnl run at tt had used 3.2
    CPU minutes and was still running, while the whole dnl command with the core
    extracted with capacitance only took 1.2 CPU minutes, extraction included.
-   With capacitance only, though, one pulse run of the redrawn core took 6.5 CPU
-   minutes (tt, eight runs in parallel on a loaded machine), and the first eight pulse runs of a clean-clone CI run used
-   9.9 of their 10 minutes. The pulse bench runs about 90 times in CI, so the
-   channel's benches stay on the core's schematic, and signoff/core.toml judges
-   the drawn mirror with its wire resistance (row core_mirror). The extracted
-   channel stands in the pending list.
+   With the 128-cycle WAKE build and 250 ns steps (below), five pulse runs at tt
+   (``signoff sim signoff/dilstim.toml pulse --corner tt --samples 0 -j 8`` on
+   an otherwise idle machine) took 45 s on the schematic core (3.2 CPU minutes),
+   91 s with the core extracted with capacitance only (5.7 CPU minutes) and
+   882 s with resistance and capacitance (58 CPU minutes), ten times the
+   capacitance-only run. signoff/dilstim.toml therefore simulates the extracted
+   core with capacitance only (``parasitics = "c"``), and signoff/core.toml
+   judges the drawn mirror with its wire resistance (row core_mirror). The
+   figures of the three runs agree: full-scale imbalance 0.0049, 0.0051 and
+   0.0053 %, code 1 at 5.0 V -0.107, -0.106 and -0.107 %.
 
-Slower schematic pulse runs
-   A schematic pulse run took 67 to 87 s in CI before the bridge gained the dump
-   path and the stronger level shifters. After, one schematic run at tt (code 1)
-   had used 2.3 CPU minutes at 3 minutes on a loaded machine when it was
-   stopped. The cause was not isolated.
+Pulse run time and the WAKE
+   One pulse run at tt took 128 s alone on one thread: 17,340 accepted time
+   points and 81,049 Newton iterations, with 92 s of it spent loading the
+   device models. Of the 1.3 ms transient, the first 1.04 ms were the
+   sequencer's 1024-cycle WAKE, in which only the clock moves, and the step
+   limit of 100 ns set most of its time points. The sequencer's WAKE length is
+   now a parameter of the RTL (1024 in the product and the flow). The benches
+   that start from a discharged electrode and judge what follows the first
+   start (pulse, supply, brownout, collapse, clockstop) include
+   benches/seq_wake128.sp, a build with a 128-cycle WAKE; the wake, wake_tied
+   and abort benches, whose rows depend on the WAKE, keep the product build. The
+   pulse bench's step limit went from 100 to 250 ns, still two steps in each
+   half clock period. Run by hand on the tt pulse deck, code 31: full WAKE and
+   100 ns, 128 s and imbalance 0.00525 %; a 64-cycle WAKE and 100 ns, 57 s and
+   0.00517 %; a 64-cycle WAKE and 250 ns, 29 s and 0.00472 %. The charges moved
+   by at most 0.0001 nC.
 
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its
