@@ -171,11 +171,12 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        bench with vddl held at 1.1 and 1.3 V at ss_cold and fs_cold, vddh
        3.0 and 5.0 V (rows brownout_charge and brownout_residual); the hold
        levels 1.0 to 1.4 V in 0.05 V steps by ``make brownout-sweep``,
-       outside CI; sf and fs at 85 C in the crossings. The same 36-run sweep
-       ran once with the brownout bench in a development configuration
-       (schematic core): at most 2.02 pC after the phase end and 0.017 mV
-       residual, all met; the old bridge read 32.4 nC at ss_cold, 3.0 V,
-       1.15 V. With 20 mismatch samples the trip margin at 3.0 V is at least
+       outside CI; sf and fs at 85 C in the crossings. ``make
+       brownout-sweep`` ran its 36 points on the extracted core (capacitance
+       only, 21 minutes on 8 cores): at most 2.02 pC after the phase end
+       (ss_cold, 3.0 V, 1.1 V) and at most 0.0145 mV residual (ss_cold,
+       5.0 V, 1.4 V), all met; the detector tripped at 22 of the 36 points.
+       The old bridge read 32.4 nC at ss_cold, 3.0 V, 1.15 V. With 20 mismatch samples the trip margin at 3.0 V is at least
        109 mV (sf_cold) and the headroom at 5.0 V at least 172 mV (fs_cold),
        mean less three sigma.
    * - R14
@@ -192,9 +193,11 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - rows imbalance_code1 (code 1, tph 100) and imbalance_short_phase
        (code 31, tph 10), no mismatch, every corner, vddh 3.0 and 5.0 V,
        within 0.3 %; ``make edge-mismatch`` outside CI (codes 1 and 4, 20
-       samples at ss_cold), run once on the schematic before the drawn core
-       joined the channel: -1.07 to +1.18 % at code 1 and -0.87 to +0.99 %
-       at code 4, mean plus or minus three sigma, both within 1.5 %.
+       samples at ss_cold). On the extracted core (capacitance only, ``JOBS=8
+       make edge-mismatch``, 793 s): -1.30 to +1.47 % at code 1 and -1.06 to
+       +1.23 % at code 4, mean plus or minus three sigma, both within 1.5 %,
+       code 1 with 0.03 % to spare. An earlier run on the core's schematic
+       read -1.07 to +1.18 % and -0.87 to +0.99 %.
    * - S1
      - With en tied to vddl, en is never low while the logic has supply, so
        the asynchronous clear never acts. The registers can power up in ANOD
