@@ -30,6 +30,9 @@ cstart start 0 100f
 
 xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

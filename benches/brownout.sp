@@ -7,7 +7,7 @@ brownout: vddl sags to vhold 50 us into CATH and stays there
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
-.include benches/seq_wake128.sp
+.include benches/seq_wake32.sp
 .include benches/fixture.sp
 
 * vhold spans the band between the vddl detector's trip and the shifters' limits (review
@@ -15,34 +15,38 @@ brownout: vddl sags to vhold 50 us into CATH and stays there
 .param code=31 tph=100 tgap=4 tsh=4 vhold=1.15
 
 vddh vddh 0 {vdd}
-vddl vddl 0 pwl(0 {vddl} 199u {vddl} 204u {vhold})
+vddl vddl 0 pwl(0 {vddl} 103u {vddl} 108u {vhold})
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
 xload elec load_ret randles
+xop_short elec ret 0 op_short
 vmeter load_ret ret 0
 xref iref 0 ref_source
 xclk clk 0 clock_source
 * en from the same sagging logic supply
 ren vddl en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 144.37u 0 144.375u {vddl} 147.37u {vddl} 147.375u 0)
+vstart start_src 0 pwl(0 0 48.37u 0 48.375u {vddl} 51.37u {vddl} 51.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
 * a time point just after each clock edge where the cathodic phase ends by its count, so
 * that its end, and the charge after it, is resolved within a nanosecond, as in the pulse bench
-vmark mark 0 pwl(0 0 245.251u 0 246.251u 1 247.251u 0 248.251u 1 249.251u 0
-+ 250.251u 1 251.251u 0 252.251u 1 253.251u 0 254.251u 1 255.251u 0 256.251u 1
-+ 257.251u 0 258.251u 1)
+vmark mark 0 pwl(0 0 149.251u 0 150.251u 1 151.251u 0 152.251u 1 153.251u 0
++ 154.251u 1 155.251u 0 156.251u 1 157.251u 0 158.251u 1 159.251u 0 160.251u 1
++ 161.251u 0 162.251u 1)
 rmark mark 0 1meg
 
 xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.shrt) v(xch.xdut.vddl_ok)
-tran 50n 1254u 134u 200n
+tran 50n 1158u 38u 200n
 let i_load = i(vmeter)
 let elec_ret = v(elec) - v(ret)
 let vddl = v(vddl)

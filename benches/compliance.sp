@@ -54,6 +54,9 @@ velec_source_high elec_source_high 0 {vdd-0.7}
 xsource_high iref_source_high elec_source_high ret high high high high high from to to low high ok_source_high
 + ota_source_high ota_source_high vddh vddl 0 dilstim_analog
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 save i(velec_sink_low) i(velec_sink_mid) i(velec_sink_high) i(velec_source_low) i(velec_source_mid) i(velec_source_high)
 tran 20n 30u 0 100n

@@ -34,6 +34,9 @@ vlogic logic 0 {vddl}
 
 xdut iref elec ret bit0 bit1 bit2 bit3 bit4 high low low low high ok ota ota vddh vddl 0 dilstim_analog
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 * the kit's models are parsed once: the codes are stepped by alter, never by reset.
 * the loop's vectors are made before the first analysis so that they stay in the const plot

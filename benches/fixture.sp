@@ -67,3 +67,23 @@ bsrc src vss v = {vddl}*0.5*(1 + tanh(40*sin(6.283185307e6*(time - 0.25e-6))))*u
 rsrc src clk 200
 cpin clk vss 100f
 .ends clock_source
+
+* the same clock from a driver on the logic supply node sup, so that it dies with that
+* supply: for a bench where vddl collapses and stays down
+.subckt clock_on_supply clk sup vss
+bsrc src vss v = v(sup, vss)*0.5*(1 + tanh(40*sin(6.283185307e6*(time - 0.25e-6))))
+rsrc src clk 200
+cpin clk vss 100f
+.ends clock_on_supply
+
+* the electrode held on ret through 100 ohm at the operating point and for the first
+* microsecond, as the product's STANDBY short holds it from power-up: d_cosim gives 0 on
+* every output until its first event, so at the operating point all the electrode
+* switches are open and the pins' leakage charges the load's 100 nF to a few mV, which
+* the short then bleeds off with a time constant of about 100 us. Benches that run the
+* 32-cycle WAKE build start their pulse 48 us in and need the electrode settled
+.subckt op_short elec ret vss
+vhold hold vss pwl(0 1 1u 1 1.01u 0)
+shold elec ret hold vss op_short_switch
+.model op_short_switch sw vt=0.5 vh=0 ron=100 roff=1e15
+.ends op_short

@@ -7,7 +7,7 @@ pulse: one biphasic pulse into the randles load
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
-.include benches/seq_wake128.sp
+.include benches/seq_wake32.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=4 tsh=4
@@ -18,6 +18,7 @@ vddl vddl 0 {vddl}
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
 xload elec load_ret randles
+xop_short elec ret 0 op_short
 vmeter load_ret ret 0
 
 * reference, clock, en and start, each through 200 ohm
@@ -32,7 +33,7 @@ cstart start 0 100f
 
 * phase edges: start rises 0.12 us after a clock edge and is sampled on the next two,
 * so WARM begins on the third, and every later edge follows from tph, tgap and tsh
-.param start_at = 144.37u
+.param start_at = 48.37u
 .param warm_at = {start_at + 2.88u}
 .param cath_at = {warm_at + 2u}
 .param gap_at = {cath_at + tph*1u}
@@ -40,7 +41,7 @@ cstart start 0 100f
 .param anod_at = {pre_at + 2u}
 .param short_at = {anod_at + tph*1u}
 .param idle_at = {short_at + tsh*1u}
-.csparam stop_at = {short_at + 40u}
+.csparam stop_at = {short_at + 22u}
 
 * a time point 1 ns after each phase edge, so that the pin bridge resolves the clock
 * there within a nanosecond and not within a time step. one source an edge, because
@@ -62,11 +63,14 @@ rmark_idle mark_idle 0 1meg
 
 xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(xch.xdut.cath) v(xch.xdut.anin) v(xch.xdut.anout) v(vddl)
-tran 20n $&stop_at 134u 250n
+tran 20n $&stop_at 38u 250n
 let i_load = i(vmeter)
 let cath = v(xch.xdut.cath)
 let anin = v(xch.xdut.anin)

@@ -7,7 +7,7 @@ supply: enabled supply current in IDLE and in CATH, and the average over a pulse
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
-.include benches/seq_wake128.sp
+.include benches/seq_wake32.sp
 .include benches/fixture.sp
 
 .param code=31 tph=100 tgap=255 tsh=4
@@ -17,22 +17,26 @@ vddl vddl 0 {vddl}
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
 xload elec ret randles
+xop_short elec ret 0 op_short
 xref iref 0 ref_source
 xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
-vstart start_src 0 pwl(0 0 144.37u 0 144.375u {vddl} 147.37u {vddl} 147.375u 0)
+vstart start_src 0 pwl(0 0 48.37u 0 48.375u {vddl} 51.37u {vddl} 51.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
 xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
+
+* KLU: a pulse run at tt took 22 % less time than with the default sparse solver
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vddh) i(vddl) v(xch.xdut.cath) v(xch.xdut.anout) v(start) v(vddl)
-tran 20n 624u 124u 200n
+tran 20n 528u 28u 200n
 let i_supply = -(i(vddh) + i(vddl))
 let cath = v(xch.xdut.cath)
 let anout = v(xch.xdut.anout)

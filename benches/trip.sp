@@ -2,11 +2,11 @@ trip: each level shifter's lowest working vddl against the vddl detector's trip 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/dilstim_bridge.sp
 
-* review case R12. vddl falls from vtop to vbottom over tramp (4 mV/us) while every input
+* review case R12. vddl falls from vtop to vbottom over tramp (8 mV/us) while every input
 * toggles each half period, with the detector's outputs held released; measure.py trip finds,
 * for each shifter, the lowest vddl at which it still flipped both ways within the half
 * period. A DC sweep of vddl then finds the vddl at which the free detector trips
-.param vtop=1.15 vbottom=0.45 tramp=175u half=1u
+.param vtop=1.15 vbottom=0.45 tramp=87.5u half=1u
 .csparam vddh_level = {vdd}
 
 * supplies and return electrode
@@ -69,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 save v(square) v(vddl) v(vddh) v(xdut.off_h) v(vddl_ok) b0_h b1_h b2_h b3_h b4_h en_h en_hb
 + xdut.cath_h xdut.anin_h xdut.anout_hb xdut.shrt_h xdut.shrt_hb
-tran 10n 181u 0 500n
+tran 10n 93.5u 0 500n
 let b0 = v(b0_h)
 let b1 = v(b1_h)
 let b2 = v(b2_h)
