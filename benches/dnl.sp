@@ -15,12 +15,14 @@ rret ret_src ret 10
 velec elec 0 {vdd/2}
 xref iref 0 ref_source
 
-* code bits, changed by alter between operating points
-vb0 b0_src 0 0
-vb1 b1_src 0 0
-vb2 b2_src 0 0
-vb3 b3_src 0 0
-vb4 b4_src 0 0
+* code bits from one swept source: a DC sweep of vcode over 0 to 31 starts each code
+* from the last one's solution, where 32 separate operating points each started afresh
+vcode code 0 0
+bb0 b0_src 0 v = {vddl}*(floor(v(code) + 0.01) - 2*floor(v(code)/2 + 0.01))
+bb1 b1_src 0 v = {vddl}*(floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
+bb2 b2_src 0 v = {vddl}*(floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
+bb3 b3_src 0 v = {vddl}*(floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
+bb4 b4_src 0 v = {vddl}*floor(v(code)/16 + 0.01)
 rb0 b0_src bit0 1k
 rb1 b1_src bit1 1k
 rb2 b2_src bit2 1k
@@ -30,7 +32,6 @@ vhigh high_src 0 {vddl}
 rhigh high_src high 1k
 vlow low_src 0 0
 rlow low_src low 1k
-vlogic logic 0 {vddl}
 
 xdut iref elec ret bit0 bit1 bit2 bit3 bit4 high low low low high ok ota ota vddh vddl 0 dilstim_analog
 
@@ -38,24 +39,16 @@ xdut iref elec ret bit0 bit1 bit2 bit3 bit4 high low low low high ok ota ota vdd
 * KLU: a pulse run at tt took 22 % less time than with the default sparse solver
 .options klu
 .control
-* the kit's models are parsed once: the codes are stepped by alter, never by reset.
-* the loop's vectors are made before the first analysis so that they stay in the const plot
-let code = 0
-let logic_level = 0
-let i_sink = 0
-op
-let logic_level = v(logic)
+dc vcode 0 31 1
+let code_step = v(code)
+let i_sink = -i(velec)
+let k = 0
 echo "code i_sink" > dnl.dat
-while code < 32
-  alter vb0 dc = logic_level * (code - 2*floor(code/2))
-  alter vb1 dc = logic_level * (floor(code/2) - 2*floor(code/4))
-  alter vb2 dc = logic_level * (floor(code/4) - 2*floor(code/8))
-  alter vb3 dc = logic_level * (floor(code/8) - 2*floor(code/16))
-  alter vb4 dc = logic_level * floor(code/16)
-  op
-  let i_sink = -i(velec)
-  echo "$&code $&i_sink" >> dnl.dat
-  let code = code + 1
+while k < 32
+  let ck = code_step[k]
+  let ik = i_sink[k]
+  echo "$&ck $&ik" >> dnl.dat
+  let k = k + 1
 end
 .endc
 .end
