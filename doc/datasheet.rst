@@ -14,13 +14,15 @@ The analog blocks run from vddh (3.0 to 5.0 V) on g5v0d10v5 devices. The
 sequencer runs from vddl (1.8 V +/- 10 %) and reaches the electrode switches and
 the DAC's unit switches through cross-coupled level shifters.
 
-The DAC array and the PMOS mirror (dilstim_core) are drawn. Their mirror row is
-judged on the core extracted from its layout with wire resistance and
-capacitance, and is marked "extracted". Every whole-channel figure is from the
-schematics, with junction areas, estimated wire loads between the blocks, and
-the core's schematic, which carries no wire loads of its own because it is the
-layout's LVS reference. The real-number model is not built, so no figure comes
-from a model. The run that made each figure is named beside it.
+The DAC array and the PMOS mirror (dilstim_core) are drawn. Every whole-channel
+figure below is from the channel with that core extracted from its layout with
+capacitance ("extracted (c)"), and the other blocks (bias, sink, bridge and the
+kit's output buffers) as schematics with junction areas and estimated wire loads
+between the blocks. The core's mirror row is judged on the core alone extracted
+with wire resistance and capacitance ("extracted (rc)"). The level-shifter and
+detector rows come from the bridge's schematic alone. The real-number model is
+not built, so no figure comes from a model. The run that made each figure is
+named beside it.
 
 Ports
 -----
@@ -152,14 +154,13 @@ Performance
 -----------
 
 Figures are at vddh 3.0 V, code 31 and 100 us phases unless stated, from
-``signoff run signoff/dilstim.toml`` on the schematic, in its last complete run,
-which came before the bridge gained the dump path and the stronger level shifters
-(design review cases R12 and R14) and before the cold fs corner was added. They
-have not been renewed since. The rows that those changes added are in the
-README with the runs that made them. Mismatch rows give the
-mean plus or minus three sigma of 20 fixed-seed samples at each corner. The
-corners are tt (27 C, vddl 1.8 V), ss_cold (-20 C, vddl 1.62 V, resistors and
-capacitors high) and ff_hot (85 C, vddl 1.98 V, low).
+``signoff run signoff/dilstim.toml`` in the clean-clone ``.ci/run`` of commit
+0fc6719 (2521 s on 8 cores). Mismatch rows give the mean plus or minus three
+sigma of 20 fixed-seed samples at each corner. The corners are tt (27 C, vddl
+1.8 V), ss_cold (-20 C, vddl 1.62 V, resistors and capacitors high), ff_hot
+(85 C, vddl 1.98 V, low) and fs_cold (fs, -20 C, vddl 1.62 V, high).
+
+Whole channel, extracted (c):
 
 .. list-table::
    :header-rows: 1
@@ -169,86 +170,149 @@ capacitors high) and ff_hot (85 C, vddl 1.98 V, low).
      - Limit
      - Worst
      - Where
-   * - Charge per phase, cathodic (qc_nc)
+   * - Charge per phase, cathodic (function_typical)
      - 29.45 to 32.55 nC
-     - 31.14 nC
+     - 31.19 nC
      - tt
-   * - Charge per phase, anodic (qa_nc)
+   * - Charge per phase, anodic (function)
      - 27.9 to 34.1 nC
-     - 31.16 nC
-     - ff_hot
-   * - Charge imbalance (Qc - Qa)/Qc, no trim
+     - 30.99 to 31.30 nC
+     - fs_cold, ff_hot
+   * - Charge imbalance (Qc - Qa)/Qc, no trim (imbalance)
      - within 1.5 % (stretch 0.75 %)
-     - +0.46 %, -0.45 %
+     - +0.61 %, -0.51 %
      - ss_cold, mismatch
-   * - DNL, codes 0 to 31
+   * - DNL, codes 0 to 31 (dnl)
      - 0.5 LSB (stretch 0.25 LSB)
-     - 0.131 LSB
+     - 0.201 LSB
      - ss_cold, mismatch
-   * - Current change, electrode 0.7 V from either rail, sink and source
+   * - Current change, electrode 0.7 V from either rail, sink and source (compliance)
      - 1 %
      - 0.052 %
      - ff_hot, 5.0 V
-   * - Settling to 1 % after each phase edge
+   * - Settling to 1 % after each phase edge (settling)
      - 2 us
-     - 1.09 us
-     - tt
-   * - Settling at code 1
+     - 0.071 us
+     - fs_cold
+   * - Settling at code 1, 3.0 and 5.0 V (settling_code1)
      - 2 us
-     - 0.80 us
-     - tt
-   * - Booster phase margin, codes 1, 2 and 31, both loads
+     - 0.143 us
+     - ff_hot, 5.0 V
+   * - Imbalance at code 1, 3.0 and 5.0 V, no mismatch (imbalance_code1)
+     - within 0.3 %
+     - -0.122 %
+     - ff_hot, 5.0 V
+   * - Imbalance with 10 us phases, 3.0 and 5.0 V, no mismatch (imbalance_short_phase)
+     - within 0.3 %
+     - +0.081 %
+     - ss_cold, 3.0 V
+   * - Mirror output against input, output at vddh - 0.7 V and mid-rail (mirror_ratio)
+     - within 0.05 %
+     - -0.024 %
+     - ss_cold
+   * - Booster phase margin, codes 1, 2 and 31, both loads (booster_pm)
      - at least 55 deg
-     - 71.6 deg
+     - 69.6 deg
      - ff_hot
-   * - Active supply, IDLE and CATH, 5.0 V
+   * - Active supply, IDLE and CATH, 5.0 V (active_current)
      - 120 uA
      - 36.9 uA
      - tt
-   * - Standby supply, en low, 85 C
+   * - Standby supply, en low, 85 C (standby_current)
      - 1 uA
-     - 0.012 uA
-     - ff_hot
-   * - First pulse after power-up, error 2 us after its edge
+     - 0.014 uA
+     - fs_cold
+   * - Standby supply, en low, 85 C, 5.0 V (standby_5v)
+     - 1 uA
+     - 0.192 uA
+     - fs_cold
+   * - First pulse after power-up, error 2 us after its edge (startup)
      - 1 %
-     - 0.019 %
+     - 0.023 %
      - ff_hot
-   * - Stray charge from power-up to the first start
+   * - Stray charge from power-up to the first start (startup_stray)
      - 10 pC
-     - 2.1 pC
-     - ss_cold
-   * - The same two with en tied to vddl
+     - 2.27 pC
+     - fs_cold
+   * - The same two with en tied to vddl (startup_tied, startup_tied_stray)
      - 1 %, 10 pC
-     - 0.018 %, 2.1 pC
-     - ff_hot, ss_cold
-   * - Level shifters not flipping, vddh 3.0 and 5.0 V, vddl 1.62 and 1.98 V
-     - 0
-     - 0
-     - every corner
-   * - Delay skew between level shifters
-     - 25 ns
-     - 1.9 ns
-     - ss_cold, 3.0 V, vddl 1.98 V
-   * - Electrode voltage 1 ms after a 2 us drop of en at the end of CATH
+     - 0.024 %, 2.27 pC
+     - ff_hot, fs_cold
+   * - Electrode voltage 1 ms after a 2 us drop of en at the end of CATH (abort_residual)
      - 10 mV
-     - 0.001 mV
-     - ss_cold
-   * - Lowest electrode voltage through a pulse after that abort
+     - 0.0009 mV
+     - fs_cold
+   * - Lowest electrode voltage through a pulse after that abort (abort_restart)
      - at least 0.7 V
-     - 0.854 V
+     - 0.850 V
      - ff_hot
-   * - Cathodic charge after vddl falls through 1.2 V in CATH
+   * - Cathodic charge after vddl collapses 50 us into CATH (collapse_charge)
      - 1 nC
      - 0.69 nC
      - ss_cold
-   * - Electrode voltage 1 ms after that collapse
+   * - Electrode voltage 1 ms after that collapse (collapse_residual)
      - 10 mV
      - 0.0005 mV
      - ss_cold
+   * - Cathodic charge after the phase end with vddl held at 1.1 or 1.3 V (brownout_charge)
+     - 1000 pC
+     - 2.02 pC
+     - ss_cold, 3.0 V, 1.1 V
+   * - Electrode voltage 1 ms after that phase end (brownout_residual)
+     - 10 mV
+     - 0.0052 mV
+     - ss_cold, 3.0 V, 1.1 V
+   * - Charge after the clock stops 50 us into CATH (clock_stop), listed miss
+     - 1 nC
+     - 64.3 nC, missed
+     - ff_hot
 
-The imbalance, DNL and supply rows are the specification's. The rows on
-en tied to vddl, the level shifters, the abort, the vddl collapse and code-1
-settling are the project's own, from the design review.
+Bridge alone, schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Level shifters not flipping, vddh 3.0 and 5.0 V, vddl 1.62 and 1.98 V (bridge_flip)
+     - 0
+     - 0
+     - every corner
+   * - Delay skew between level shifters (bridge_skew)
+     - 25 ns
+     - 1.88 ns
+     - ss_cold, 3.0 V, vddl 1.62 V
+   * - Detector trip above the shifters' lowest working vddl, 3.0 V, mean - 3 sigma (trip_margin)
+     - at least 50 mV
+     - 104 mV
+     - fs_cold
+   * - 1.62 V less the detector trip, 5.0 V, mean - 3 sigma (trip_headroom)
+     - at least 100 mV
+     - 172 mV
+     - fs_cold
+   * - The same two without mismatch, 3.0 and 5.0 V (trip_margin_corners, trip_headroom_corners)
+     - 50 mV, 100 mV
+     - 133 mV, 183 mV
+     - fs_cold
+
+The drawn core alone, extracted (rc), from ``signoff run signoff/core.toml`` in
+the same CI run: the mirror error (I(pout) - I(pin))/I(pin) at full scale is
++0.54 % / -0.51 % at tt (limit 1.5 %, stretch 0.75 %, core_mirror).
+
+The pulse, supply, brownout, collapse and clockstop benches run a bench build
+of the sequencer with a 32-cycle WAKE (benches/seq_wake32.sp), with the
+electrode held on ret at the operating point as the product's STANDBY short
+holds it; the wake, wake_tied and abort benches run the product's 1024 cycles
+(doc/design_notes.rst, "Pulse run time and the WAKE").
+
+The imbalance, DNL, compliance, settling, booster, supply, standby and start-up
+rows are the specification's. The rows on en tied to vddl, the level shifters,
+the detector's trip, the abort, the vddl collapse and brown-out, code-1 and
+short-phase imbalance, code-1 settling, standby at 5.0 V and the mirror ratio
+are the project's own, from the design review.
 
 Supply
 ------
@@ -258,9 +322,10 @@ electrode current and no mirror-input copy come from the supplies. WARM and PRE
 send the full-scale current into the mirror input for two cycles each, and in
 ANOD both the mirror input and the electrode current come from vddh. Averaged
 over a whole pulse at tgap = 255 (WARM to the end of SHORT, 463 us) the supply
-current at tt and 5.0 V is 175 uA, of which about 67 uA is the
+current at tt and 5.0 V is 177 uA, of which about 67 uA is the
 anodic electrode current (supply bench, ``signoff sim signoff/dilstim.toml
-supply --corner tt``, schematic).
+supply --corner tt`` on the benches of commit 0fc6719 before their KLU option,
+extracted (c): pulse_avg_ua 176.8).
 
 The logic's share of vddl is not simulated: the sequencer runs as Verilog in
 d_cosim, and only its kit output buffers, the input inverters of the level
@@ -289,7 +354,9 @@ build/layout/.
 In signoff/core.toml it passes Magic's and KLayout's DRC with no error and
 matches its schematic in LVS (``signoff run signoff/core.toml``). Both mirror sides
 reach vddh through the same feed and row straps, 1.76 ohm each as estimated by
-the layout script.
+the layout script. The channel's benches simulate the core extracted with
+capacitance only (432 transistors, 144 of them dummies): with wire resistance a
+pulse run took ten times as long (doc/design_notes.rst).
 
 Limits of this release
 ----------------------

@@ -49,10 +49,19 @@ Run time
    or end, and both phases read 100.000 us.
 
 CI time
-   In the CI run of ``signoff run signoff/dilstim.toml`` on a clean clone, the
-   first ss_cold pulse run with mismatch took 78 s on one thread, with eight
-   runs sharing eight cores. The pulse runs at each corner took 67 to 87 s, and
-   the whole configuration took 1002 s, with the two planted faults.
+   The clean-clone ``.ci/run`` of commit 0fc6719 took 2521 s on 8 cores:
+   signoff/dilstim.toml 2333 s (its rows 2039 s, then the three planted faults
+   293 s) and signoff/core.toml 115 s. With eight runs sharing the cores, a
+   pulse run took a median of 64 s (80 runs), dnl 30 s (60 runs), trip 30 s
+   (88 runs), wake and wake_tied 217 and 228 s, brownout 193 s and abort
+   416 s. The run before it (commit 7662b62: 128-cycle WAKE, no KLU, 40 us
+   record, trip ramp at 4 mV/us, collapse with a free-running clock) spent
+   3199 s on the rows alone and failed settling_code1 at ff_hot (below). The
+   dnl bench's DC sweep came after the 0fc6719 run. CI is still above the
+   30-minute aim. What is left to take: the trip bench's 40 headroom samples
+   use only its DC sweep but run its whole transient, and the detector fault
+   reruns the 1.2 ms wake bench at every corner in the faults stage, which
+   runs after the rows on four of the eight cores.
 
 Bridge
 ------
@@ -201,7 +210,7 @@ Wire resistance in the channel's benches
    redrawn core extracted with wire resistance, one dnl run at tt had used 3.2
    CPU minutes and was still running, while the whole dnl command with the core
    extracted with capacitance only took 1.2 CPU minutes, extraction included.
-   With the 128-cycle WAKE build and 250 ns steps (below), five pulse runs at tt
+   With the 128-cycle WAKE build of the time and 250 ns steps (below), five pulse runs at tt
    (``signoff sim signoff/dilstim.toml pulse --corner tt --samples 0 -j 8`` on
    an otherwise idle machine) took 45 s on the schematic core (3.2 CPU minutes),
    91 s with the core extracted with capacitance only (5.7 CPU minutes) and
@@ -221,13 +230,44 @@ Pulse run time and the WAKE
    now a parameter of the RTL (1024 in the product and the flow). The benches
    that start from a discharged electrode and judge what follows the first
    start (pulse, supply, brownout, collapse, clockstop) include
-   benches/seq_wake128.sp, a build with a 128-cycle WAKE; the wake, wake_tied
+   benches/seq_wake32.sp, a build with a 32-cycle WAKE; the wake, wake_tied
    and abort benches, whose rows depend on the WAKE, keep the product build. The
    pulse bench's step limit went from 100 to 250 ns, still two steps in each
-   half clock period. Run by hand on the tt pulse deck, code 31: full WAKE and
-   100 ns, 128 s and imbalance 0.00525 %; a 64-cycle WAKE and 100 ns, 57 s and
-   0.00517 %; a 64-cycle WAKE and 250 ns, 29 s and 0.00472 %. The charges moved
-   by at most 0.0001 nC.
+   half clock period, and its record ends 22 us after the anodic phase instead
+   of 40 us. Run by hand on the tt pulse deck, code 31, schematic core: full
+   WAKE and 100 ns, 128 s and imbalance 0.00525 %; a 64-cycle WAKE and 100 ns,
+   57 s and 0.00517 %; a 64-cycle WAKE and 250 ns, 29 s and 0.00472 %. A
+   400 ns limit was tried and ran slower, 90 s against 72 s for five runs.
+   KLU (``.options klu``) cut a pulse run on the extracted core from 75 to 58 s
+   and a dnl run from 33 to 29 s, with the same figures to 0.0005 %.
+
+Electrode not settled after a short WAKE
+   With the 128-cycle build, CI's settling_code1 read 3.65 and 4.00 us at
+   ff_hot, code 1 (limit 2 us), and the code-1 imbalance there moved by
+   -0.08 %. d_cosim gives 0 on every output until its first event, so at the
+   operating point every electrode switch is open and the pins' leakage, about
+   0.34 nA at ff_hot, charges the load's 100 nF through its 10 Mohm to
+   -3.4 mV. The short closes at the first clock edge and bleeds that charge off
+   with a time constant of about 100 us, so 0.8 uA still flowed through the
+   load when the pulse began; the product's 1024-cycle WAKE lets it decay ten
+   time constants. The fixture's op_short now holds the electrode on ret
+   through 100 ohm at the operating point and for the first microsecond, as
+   the product's STANDBY short holds it from power-up. At ff_hot, code 1,
+   3.0 V the 32-cycle build with op_short reads imbalance -0.0500 % and
+   settling 0.111 us, and the product build with its 1024-cycle WAKE, run by
+   hand on the same deck, -0.0494 % and 0.140 us.
+
+Other bench records shortened
+   The trip bench ramps vddl at 8 mV/us instead of 4, which halves its run;
+   a shifter's limit is read at the input edge two half periods before its
+   first failure, so the limit reads up to 16 mV high and the margin low. At
+   tt, 3.0 V the margin read 199 mV against 211 mV before. The collapse bench
+   takes its clock from vddl (fixture subcircuit clock_on_supply), so that the
+   clock dies with the logic's supply instead of running into a collapsed
+   chip for a millisecond; a collapse run at tt fell from 272 to 60 s and
+   read 291.3 pC, as before. wake and wake_tied step at most 250 ns instead of
+   100 ns; at tt the wake bench read 0.0173 % and 1.85 pC, as the 100 ns runs
+   did (0.0176 %, 1.85 pC).
 
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its

@@ -26,37 +26,52 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst), the sizing is argued in
 ## Results
 
 The channel's figures come from `signoff run signoff/dilstim.toml`, and the drawn core's from
-`signoff run signoff/core.toml`, as `.ci/run` runs them on a clean clone. The tool leaves each
-whole table in `build/signoff/NAME/spec/table.md`. Channel benches run at vddh 3.0 V and
-code 31 unless stated, on the schematics with junction areas and estimated wire loads
-between the blocks, at tt, ss_cold, ff_hot and fs_cold. The drawn core (DAC array and PMOS
-mirror) passes DRC and LVS, and its mirror row is judged on the core extracted with wire
-resistance and capacitance. The channel's benches still simulate the core's schematic,
-because on the extracted core they took CI past its time; that shortfall stands in
-`signoff/pending`. The real-number model is not built, so no figure comes from a model. A
-mismatch figure is the mean plus or minus three sigma of 20 fixed-seed samples at each
-corner. Figures marked "earlier run" are from the last landed run of the schematic, before
-the bridge changes of the design review's cases R12 and R14, and have not been renewed.
+`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit 0fc6719 (2521 s on
+8 cores: dilstim.toml 2333 s, core.toml 115 s). The tool leaves each whole table in
+`build/signoff/NAME/spec/table.md`. Channel benches run at vddh 3.0 V and code 31 unless
+stated, at tt, ss_cold, ff_hot and fs_cold. "Extracted (c)" marks a figure of the whole
+channel with the drawn core (DAC array and PMOS mirror) extracted from its layout with
+capacitance, and the other blocks (bias, sink, bridge, kit buffers) as schematics with
+junction areas and estimated wire loads; signoff's table calls these "met on the
+schematic" because those other blocks have no layout. "Extracted (rc)" marks the core alone
+extracted with wire resistance and capacitance. The real-number model is not built, so no
+figure comes from a model. A mismatch figure is the mean plus or minus three sigma of 20
+fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
+| Charge imbalance, 3 sigma (imbalance) | within 1.5 % (stretch 0.75 %) | +0.61 % / -0.51 % | ss_cold | extracted (c), mismatch |
+| DNL, 3 sigma (dnl) | 0.5 LSB (stretch 0.25) | 0.201 LSB | ss_cold | extracted (c), mismatch |
 | Extracted mirror error, 3 sigma (core_mirror) | within 1.5 % (stretch 0.75 %) | +0.54 % / -0.51 % | tt | extracted (rc), mismatch, core.toml |
 | Core DRC (Magic and KLayout) and LVS | 0 errors, match | 0, match (192 devices, 12 ports) | | layout, core.toml |
-| Charge imbalance, code 1, no mismatch (imbalance_code1) | within 0.3 % | -0.10 % | fs_cold, 5.0 V | schematic, `signoff sim` of pulse at fs_cold |
-| Charge imbalance, 10 us phases (imbalance_short_phase) | within 0.3 % | +0.066 % | fs_cold, 3.0 V | schematic, `signoff sim` of pulse at fs_cold |
-| Charge imbalance, full scale, no mismatch | (within 1.5 % with mismatch) | +0.009 % | ss_cold (tt, ff_hot, fs_cold below) | schematic, pulse runs of a clean-clone CI run that was stopped before its end |
-| Detector trip above the shifters' limit (trip_margin_corners) | at least 50 mV | 141 mV | sf_cold, 3.0 V | schematic, crossings run |
-| Detector trip below 1.62 V (trip_headroom_corners) | at least 100 mV | 225 mV | ss_cold, passives low, 5.0 V | schematic, crossings run |
-| Standby at vddh 5.0 V, 85 C (standby_5v) | 1 uA | 0.226 uA | ff, vddl 1.62 V | schematic, crossings run |
-| Charge per phase, typical (qc_nc) | 29.45 to 32.55 nC | 31.14 nC | tt | schematic, earlier run |
-| Charge imbalance, 3 sigma (imb_pct) | within 1.5 % (stretch 0.75 %) | +0.46 % / -0.45 % | ss_cold | schematic, mismatch, earlier run |
-| DNL, 3 sigma (dnl_lsb) | 0.5 LSB (stretch 0.25) | 0.131 LSB | ss_cold | schematic, mismatch, earlier run |
-| Compliance, 0.7 V from either rail (err_pct) | 1 % | 0.052 % | ff, 5.0 V | schematic, crossings run |
-| Booster phase margin (pm_deg) | 55 deg | 71.6 deg | ff, vddl 1.62 V | schematic, crossings run |
-| Active supply, 5.0 V (active_ua) | 120 uA | 36.9 uA | tt | schematic, earlier run |
-| First pulse after power-up (wake err_pct) | 1 % | 0.019 % | ff_hot | schematic, earlier run |
-| Stray charge at power-up (stray_pc) | 10 pC | 2.1 pC | ss_cold | schematic, earlier run |
+| Charge per phase, typical (function_typical) | 29.45 to 32.55 nC | 31.19 nC | tt | extracted (c) |
+| Anodic charge per phase (function) | 27.9 to 34.1 nC | 30.99 to 31.30 nC | fs_cold, ff_hot | extracted (c) |
+| Charge imbalance, code 1, no mismatch (imbalance_code1) | within 0.3 % | -0.122 % | ff_hot, 5.0 V | extracted (c) |
+| Charge imbalance, 10 us phases (imbalance_short_phase) | within 0.3 % | +0.081 % | ss_cold, 3.0 V | extracted (c) |
+| Settling after each phase edge (settling, settling_code1) | 2 us | 0.071 us, 0.143 us at code 1 | fs_cold, ff_hot 5.0 V | extracted (c) |
+| Compliance, 0.7 V from either rail (compliance) | 1 % | 0.052 % | ff_hot, 5.0 V | extracted (c) |
+| Booster phase margin (booster_pm) | 55 deg | 69.6 deg | ff_hot | extracted (c) |
+| Active supply, 5.0 V (active_current) | 120 uA | 36.9 uA | tt | extracted (c) |
+| Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.014 uA; 0.192 uA at 5.0 V | fs_cold | extracted (c) |
+| First pulse after power-up (startup) | 1 % | 0.023 % | ff_hot | extracted (c) |
+| Stray charge at power-up (startup_stray) | 10 pC | 2.27 pC | fs_cold | extracted (c) |
+| The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.024 %, 2.27 pC | ff_hot, fs_cold | extracted (c) |
+| Electrode 1 ms after an abort (abort_residual) | 10 mV | 0.0009 mV | fs_cold | extracted (c) |
+| Lowest electrode voltage in the pulse after an abort (abort_restart) | at least 0.7 V | 0.850 V | ff_hot | extracted (c) |
+| Charge after vddl collapses in CATH (collapse_charge) | 1000 pC | 690 pC | ss_cold | extracted (c) |
+| Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.02 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
+| Detector trip above the shifters' limit, 3 sigma (trip_margin) | at least 50 mV | 104 mV | fs_cold, 3.0 V | schematic, mismatch |
+| Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch |
+| Level shifters not flipping, skew (bridge_flip, bridge_skew) | 0, 25 ns | 0, 1.88 ns | ss_cold | schematic |
+| Mirror ratio at vddh - 0.7 V and mid-rail (mirror_ratio) | within 0.05 % | -0.024 % | ss_cold | extracted (c) |
+| Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.3 nC, missed | ff_hot | extracted (c), listed miss |
 | Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL |
+
+Outside CI, on the channel with the extracted core (c): `make edge-mismatch` read -1.30 to
++1.47 % imbalance at code 1 and -1.06 to +1.23 % at code 4 (ss_cold, 20 samples), and `make
+brownout-sweep` read at most 2.02 pC and 0.0145 mV over vddl held at 1.0 to 1.4 V (ss_cold and
+fs_cold, 3.0 and 5.0 V); doc/design_review.rst records both. `make crossings` ran the blocks'
+shortest benches at the other crossings on the schematics (doc/crossings.rst).
 
 The drawn core:
 
@@ -67,14 +82,12 @@ It is 160.6 by 527.7 um, drawn by `layout/dilstim_core.tcl` from the kit's devic
 
 Not met or not built, and printed by CI from `signoff/pending`: the real-number model and its
 agreement row, the sequencer's OpenROAD flow, the gate-level sequencer in the standby and
-supply benches, the planted fault in a circuit figure of the model, the channel's benches on
-the extracted core, and the clock-stop case, which is a listed miss until an on-time limit
-exists. The core's gradient rows stand open because the sign-off command cannot apply a
-per-device gradient to its flat netlist; the same case runs as a project test. Four planted
-faults are caught: the booster's compensation, the vddl detector's ramp capacitor, the
-sequencer's WAKE, and one input and one output unit of the mirror exchanged in the layout
-script. Runs outside CI are `make crossings` (doc/crossings.rst), `make brownout-sweep` and
-`make edge-mismatch` (doc/design_review.rst).
+supply benches, the planted fault in a circuit figure of the model, and the clock-stop case,
+which is a listed miss until an on-time limit exists. The core's gradient rows stand open
+because the sign-off command cannot apply a per-device gradient to its flat netlist; the same
+case runs as a project test. Four planted faults are caught: the booster's compensation, the
+vddl detector's ramp capacitor, the sequencer's WAKE, and one input and one output unit of
+the mirror exchanged in the layout script.
 
 ## Use
 
