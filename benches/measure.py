@@ -309,6 +309,27 @@ def wake(directory):
     ]
 
 
+def powerup(directory):
+    """Stray charge through the electrode over a power-up from zero, en held low.
+
+    The record must run on after both supplies have ramped: vddh and vddl must each
+    end within 1 % of their highest value, which they must reach by the record's
+    last fifth.
+    """
+    time, current, vddl, vddh = read_table(
+        os.path.join(directory, "powerup.dat"), ["time", "i_load", "vddl", "vddh"])
+    check_time(time)
+    for name, supply in (("vddl", vddl), ("vddh", vddh)):
+        top = max(supply)
+        if top <= 0:
+            raise MeasureError(f"{name} never rises")
+        reached = next(t for t, v in zip(time, supply) if v >= 0.99 * top)
+        if supply[-1] < 0.99 * top or reached > time[0] + 0.8 * (time[-1] - time[0]):
+            raise MeasureError(f"{name} has not settled before the record ends")
+    stray = integrate_abs(time, current, time[0], time[-1])
+    return [("stray_pc", stray * 1e12)]
+
+
 def abort(directory):
     """Residual electrode voltage 1 ms after an abort, and the lowest electrode voltage after it."""
     time, velec, vdiff, en, vddl = read_table(
@@ -535,7 +556,7 @@ def brownout(directory):
     ]
 
 
-BENCHES.update({"trip": trip, "brownout": brownout})
+BENCHES.update({"trip": trip, "brownout": brownout, "powerup": powerup})
 
 
 def main(argv=None):

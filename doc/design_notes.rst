@@ -58,10 +58,12 @@ CI time
    record, trip ramp at 4 mV/us, collapse with a free-running clock) spent
    3199 s on the rows alone and failed settling_code1 at ff_hot (below). The
    dnl bench's DC sweep came after the 0fc6719 run. CI is still above the
-   30-minute aim. What is left to take: the trip bench's 40 headroom samples
-   use only its DC sweep but run its whole transient, and the detector fault
-   reruns the 1.2 ms wake bench at every corner in the faults stage, which
-   runs after the rows on four of the eight cores.
+   30-minute aim. The detector fault reran the 1.2 ms wake bench at every
+   corner in the faults stage, which runs after the rows on four of the eight
+   cores; it now aims at the powerup bench, the wake bench's first 60 us
+   (about 15 s a run), whose row powerup_stray reads 1.07 to 1.60 pC and 73 to
+   126 pC with the fault. Still left: the trip bench's 40 headroom samples use
+   only its DC sweep but run its whole transient.
 
 Bridge
 ------

@@ -27,8 +27,10 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        cath_h, anin_h and anout_h low and the short on while vddl is below
        about 1.2 V.
      - wake bench with vddl 20 us after vddh and the latches set by ``.ic``
-       to their driving states (row startup_stray), which catches the planted
-       fault of a detector without its ramp capacitor; collapse bench (rows
+       to their driving states (row startup_stray); its first 60 us as the
+       powerup bench (row powerup_stray, 1.07 to 1.60 pC over the corners),
+       which catches the planted fault of a detector without its ramp
+       capacitor (73 pC at ss_cold, 126 pC at tt); collapse bench (rows
        collapse_charge and collapse_residual).
    * - R2
      - CI time. Stepping DNL codes by alterparam needs a reset for each code,

@@ -230,6 +230,56 @@ def test_wake_one_pulse_fails(tmp_path):
         measure.wake(str(tmp_path))
 
 
+POWERUP_HEADER = ["time", "i_load", "vddl", "vddh"]
+
+
+def powerup_rows(current=lambda t: 2e-6 if 5e-6 <= t < 10e-6 else 0.0, end=60e-6, vddl_at=40e-6):
+    """vddh ramps over 0 to 10 us to 3.0 V and vddl over 30 us to vddl_at to 1.8 V, on a 0.1 us grid."""
+    rows = []
+    step = 0.1e-6
+    for k in range(int(round(end / step)) + 1):
+        t = k * step
+        vddh = 3.0 * min(t / 10e-6, 1.0)
+        vddl = VDDL * min(max((t - 30e-6) / (vddl_at - 30e-6), 0.0), 1.0)
+        rows.append((t, current(t), vddl, vddh))
+    return rows
+
+
+def test_powerup_known(tmp_path):
+    write(tmp_path, "powerup.dat", POWERUP_HEADER, powerup_rows())
+    # 2 uA for 5 us is 10 pC
+    assert figures(measure.powerup(str(tmp_path)))["stray_pc"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_powerup_counts_both_signs(tmp_path):
+    rows = powerup_rows(current=lambda t: (3e-6 if t < 20e-6 else -3e-6) if 10e-6 <= t < 30e-6 else 0.0)
+    write(tmp_path, "powerup.dat", POWERUP_HEADER, rows)
+    # 3 uA for 20 us either way is 60 pC, not zero
+    assert figures(measure.powerup(str(tmp_path)))["stray_pc"] == pytest.approx(60.0, rel=1e-2)
+
+
+def test_powerup_unsettled_supply_fails(tmp_path):
+    # vddl still ramping when the record ends
+    write(tmp_path, "powerup.dat", POWERUP_HEADER, powerup_rows(end=35e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path))
+    # vddl reaching its top only in the record's last fifth
+    write(tmp_path, "powerup.dat", POWERUP_HEADER, powerup_rows(vddl_at=55e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path))
+
+
+def test_powerup_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path))
+    (tmp_path / "powerup.dat").write_text("time i_load vddl vddh\n0 0 0 0\n1e-6 x 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path))
+    write(tmp_path, "powerup.dat", ["time", "i_load", "vddl"], [(0, 0, 0), (1e-6, 0, 1)])
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(str(tmp_path))
+
+
 def test_abort_known(tmp_path):
     rows = []
     for k in range(3001):
