@@ -513,6 +513,16 @@ def trip(directory):
     return figures
 
 
+def detector(directory):
+    """The vddl detector's trip on a falling DC sweep, and 1.62 V less it."""
+    sweep, rail, off_h = read_table(os.path.join(directory, "detector.dat"), ["vddl", "vddh", "off_h"])
+    trip_v = detector_trip(sweep, rail, off_h)
+    return [
+        ("headroom_mv", (VDDL_MIN - trip_v) * 1e3),
+        ("trip_v", trip_v),
+    ]
+
+
 def logic_edges(time, signal, vddl, rising):
     """Edges of a vddl-level logic signal, judged at half of vddl as it is at each point."""
     return edges(time, [a - 0.5 * b for a, b in zip(signal, vddl)], 0.0, rising)
@@ -556,7 +566,7 @@ def brownout(directory):
     ]
 
 
-BENCHES.update({"trip": trip, "brownout": brownout, "powerup": powerup})
+BENCHES.update({"trip": trip, "detector": detector, "brownout": brownout, "powerup": powerup})
 
 
 def main(argv=None):

@@ -62,8 +62,10 @@ CI time
    corner in the faults stage, which runs after the rows on four of the eight
    cores; it now aims at the powerup bench, the wake bench's first 60 us
    (about 15 s a run), whose row powerup_stray reads 1.07 to 1.60 pC and 73 to
-   126 pC with the fault. Still left: the trip bench's 40 headroom samples use
-   only its DC sweep but run its whole transient.
+   126 pC with the fault. The 40 mismatch samples of trip_headroom used only
+   the trip bench's DC sweep but ran its whole transient; they now run the
+   detector bench, that DC sweep alone (about 14 s a run against 30 s), which
+   reads the same trip points (fs_cold, 5.0 V: 182.79 mV in both).
 
 Bridge
 ------

@@ -167,9 +167,11 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        flip down to vddl 0.58 to 0.97 V over the corners, at vddh 3.0 and
        5.0 V alike, while the detector trips at 0.88 to 1.11 V (vddh 3.0 V)
        and 1.21 to 1.44 V (vddh 5.0 V).
-     - trip bench (rows trip_margin and trip_headroom with 20 mismatch
-       samples at ss_cold and fs_cold, trip_margin_corners and
-       trip_headroom_corners at every corner, both supply ends); brownout
+     - trip bench (row trip_margin with 20 mismatch samples at ss_cold and
+       fs_cold, trip_margin_corners at every corner, both supply ends) and
+       its DC sweep alone as the detector bench (row trip_headroom with 20
+       samples at ss_cold and fs_cold, trip_headroom_corners at every
+       corner, both supply ends); brownout
        bench with vddl held at 1.1 and 1.3 V at ss_cold and fs_cold, vddh
        3.0 and 5.0 V (rows brownout_charge and brownout_residual); the hold
        levels 1.0 to 1.4 V in 0.05 V steps by ``make brownout-sweep``,

@@ -436,6 +436,30 @@ def test_trip_detector_not_held(tmp_path):
         measure.trip(str(tmp_path))
 
 
+def test_detector_known(tmp_path):
+    trip_files(tmp_path, {owner: 0.70 for owner in TRIP_OWNERS}, trip=1.32, vddh=5.0)
+    (tmp_path / "shifters.dat").unlink()
+    result = figures(measure.detector(str(tmp_path)))
+    assert result["trip_v"] == pytest.approx(1.32, abs=1e-3)
+    assert result["headroom_mv"] == pytest.approx(300, abs=1)
+
+
+def test_detector_never_trips_and_missing(tmp_path):
+    trip_files(tmp_path, {owner: 0.70 for owner in TRIP_OWNERS}, never_trips=True)
+    with pytest.raises(measure.MeasureError):
+        measure.detector(str(tmp_path))
+    (tmp_path / "detector.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.detector(str(tmp_path))
+
+
+def test_detector_rising_sweep_fails(tmp_path):
+    rows = [(0.5 + 0.002 * k, 0.5 + 0.002 * k, 3.0, 3.0 if 0.5 + 0.002 * k < 1.0 else 0.0) for k in range(601)]
+    write(tmp_path, "detector.dat", ["v-sweep", "vddl", "vddh", "off_h"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.detector(str(tmp_path))
+
+
 def brownout_rows(hold, stuck, tripped=False, return_current=0.0):
     """vddl sags to hold at 100 us; the cathodic phase runs 50..150 us (or ends at the trip, 102 us)
     and the short closes 104 us after the phase (at once after a trip); a stuck switch keeps

@@ -61,7 +61,7 @@ fixed-seed samples at each corner.
 | Charge after vddl collapses in CATH (collapse_charge) | 1000 pC | 690 pC | ss_cold | extracted (c) |
 | Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.02 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
 | Detector trip above the shifters' limit, 3 sigma (trip_margin) | at least 50 mV | 104 mV | fs_cold, 3.0 V | schematic, mismatch |
-| Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch |
+| Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch (trip bench; now the detector bench) |
 | Level shifters not flipping, skew (bridge_flip, bridge_skew) | 0, 25 ns | 0, 1.88 ns | ss_cold | schematic |
 | Mirror ratio at vddh - 0.7 V and mid-rail (mirror_ratio) | within 0.05 % | -0.024 % | ss_cold | extracted (c) |
 | Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.3 nC, missed | ff_hot | extracted (c), listed miss |
