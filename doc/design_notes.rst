@@ -65,7 +65,14 @@ CI time
    126 pC with the fault. The 40 mismatch samples of trip_headroom used only
    the trip bench's DC sweep but ran its whole transient; they now run the
    detector bench, that DC sweep alone (about 14 s a run against 30 s), which
-   reads the same trip points (fs_cold, 5.0 V: 182.79 mV in both).
+   reads the same trip points (fs_cold, 5.0 V: 182.79 mV in both). The
+   clean-clone ``.ci/run`` of commit d149a39, with both benches, took 2339 s:
+   dilstim.toml 2138 s (rows 2085 s, faults 52 s) and core.toml 125 s, with
+   trip_headroom at 172 mV (fs_cold) and powerup_stray at 1.60 pC as before.
+   That is still above the 30-minute aim; the pulse bench's 80 runs (about
+   64 s each with eight sharing the cores), dnl, trip, abort and brownout
+   carry most of it, and abort and wake keep the product's 1024-cycle WAKE
+   because their rows depend on it.
 
 Bridge
 ------
