@@ -484,6 +484,16 @@ def detector_trip(vddl, vddh, off_h):
     return ups[0]
 
 
+def detector(directory):
+    """The vddl detector's trip on a falling DC sweep, and 1.62 V less it."""
+    sweep, rail, off_h = read_table(os.path.join(directory, "detector.dat"), ["vddl", "vddh", "off_h"])
+    trip_v = detector_trip(sweep, rail, off_h)
+    return [
+        ("headroom_mv", (VDDL_MIN - trip_v) * 1e3),
+        ("trip_v", trip_v),
+    ]
+
+
 def trip(directory):
     """Shifters' lowest working vddl against the vddl detector's trip.
 
@@ -498,29 +508,16 @@ def trip(directory):
         raise MeasureError("the detector was not held released through the shifter sweep")
     limits = shifter_limits(time, square, vddl, vddh, data[5:],
                             [f for _, f, _ in TRIP_OUTPUTS], [o for _, _, o in TRIP_OUTPUTS])
-    sweep, rail, off_h = read_table(os.path.join(directory, "detector.dat"), ["vddl", "vddh", "off_h"])
-    trip_v = detector_trip(sweep, rail, off_h)
+    detector_figures = detector(directory)
+    trip_v = dict(detector_figures)["trip_v"]
     owners = list(limits)
     worst = max(owners, key=lambda o: limits[o])
-    figures = [
-        ("margin_mv", (trip_v - limits[worst]) * 1e3),
-        ("headroom_mv", (VDDL_MIN - trip_v) * 1e3),
-        ("trip_v", trip_v),
+    figures = [("margin_mv", (trip_v - limits[worst]) * 1e3)] + detector_figures + [
         ("shifter_max_v", limits[worst]),
         ("worst_shifter", owners.index(worst) + 1.0),
     ]
     figures += [(f"lim_{o}_v", limits[o]) for o in owners]
     return figures
-
-
-def detector(directory):
-    """The vddl detector's trip on a falling DC sweep, and 1.62 V less it."""
-    sweep, rail, off_h = read_table(os.path.join(directory, "detector.dat"), ["vddl", "vddh", "off_h"])
-    trip_v = detector_trip(sweep, rail, off_h)
-    return [
-        ("headroom_mv", (VDDL_MIN - trip_v) * 1e3),
-        ("trip_v", trip_v),
-    ]
 
 
 def logic_edges(time, signal, vddl, rising):
