@@ -37,6 +37,9 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(clk) v(vddl)
+* the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
+* from 7 to 1 for the whole circuit; 3 keeps the figures (doc/design_notes.rst) in less time
+set xtrtol=3
 tran 50n 308u 38u 200n
 let i_load = i(vmeter)
 let clk = v(clk)

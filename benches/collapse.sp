@@ -38,6 +38,8 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(elec) v(ret) v(vddl)
+* trtol stays at the 1 that ngspice sets for XSPICE A devices: the late charge is read from
+* the step at which the pin bridges see the detector, and 3 moved it by 41 pC at tt
 tran 50n 1158u 38u 200n
 let i_load = i(vmeter)
 let elec_ret = v(elec) - v(ret)

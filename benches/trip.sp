@@ -91,7 +91,33 @@ wrdata shifters.dat input vddl vddh off_h b0 b1 b2 b3 b4 cath anin anout_b shrt 
 * detector alone: its outputs free, vddl swept down slowly in DC
 alter rhold_h = 1e12
 alter rhold_hb = 1e12
-dc vddl 1.7 0.5 -2m
+* the trip found on a 20 mV grid first, then the 2 mV grid from 100 mV above it to 40 mV
+* below it: the same points as one 2 mV sweep from 1.7 to 0.5 V around the trip, which a
+* fresh operating point reaches alike since the detector holds no state; with no trip on
+* the coarse sweep, the fine one covers 1.7 to 0.5 V and the measurement finds none
+dc vddl 1.7 0.5 -20m
+let coarse_v = v(vddl)
+let coarse_off = v(xdut.off_h)
+let half = 0.5*v(vddh)[0]
+let top = 1.7
+let bottom = 0.5
+let n = length(coarse_v)
+let k = 1
+while k < n
+  if coarse_off[k] > half
+    let top = coarse_v[k - 1] + 0.1
+    let bottom = coarse_v[k] - 0.04
+    let k = n
+  end
+  let k = k + 1
+end
+if top > 1.7
+  let top = 1.7
+end
+if bottom < 0.5
+  let bottom = 0.5
+end
+dc vddl $&top $&bottom -2m
 let vddl = v(vddl)
 let off_h = v(xdut.off_h)
 let vddh = v(vddh)

@@ -49,6 +49,9 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(start) v(xch.xdut.cath) v(vddl)
+* the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
+* from 7 to 1 for the whole circuit; 3 keeps the figures (doc/design_notes.rst) in less time
+set xtrtol=3
 tran 20n 1200u 0 250n uic
 let i_load = i(vmeter)
 let start = v(start)

@@ -280,6 +280,43 @@ Other bench records shortened
    100 ns; at tt the wake bench read 0.0173 % and 1.85 pC, as the 100 ns runs
    did (0.0176 %, 1.85 pC).
 
+Time-step tolerance with XSPICE devices
+   With any XSPICE A device in a circuit, ngspice lowers trtol, the factor by
+   which it trusts its truncation-error estimate, from 7 to 1 for the whole
+   circuit. The channel's A devices are the pin bridges and the sequencer's
+   d_cosim, which have no integration error of their own. A pulse run took
+   6.1 Newton iterations a time point, and at trtol 1 a run at tt, code 31
+   took 41 s with 2332 accepted points, at 3 35 s with 1753 and at 7 31 s with
+   1502 (three runs at once). At 7 the wake bench's first-pulse error moved
+   from 0.0170 to 0.178 % and the pulse bench's settling from 0.068 to
+   0.434 us, so the benches set ``xtrtol=3``. Run at tt (ss_cold for
+   brownout) against the clean-clone CI run of d149a39, with about as many
+   runs sharing the cores, every figure kept its value to within a few parts
+   in a thousand except the residuals, which are numerical: imbalance
+   0.00504 to 0.00512 % (code 31), -0.0326 to -0.0328 % and -0.1044 to
+   -0.1038 % (code 1), 0.0761 to 0.0764 % and -0.0012 to -0.0023 %
+   (tph 10); settling 0.068 to 0.048 us and 0.458 to 0.412 us; wake
+   0.0170 to 0.0150 % and 1.848 to 1.844 pC, wake_tied 0.0166 to 0.0152 %;
+   abort 0.000698 mV and 0.8553 to 0.8549 V; powerup 1.305 to 1.302 pC;
+   supply 176.86 to 177.00 uA; clockstop 64.03 to 64.01 nC; brownout
+   2.016 to 2.039 pC and 1.044 to 1.040 pC late, its residuals 0.002 to
+   0.045 mV against a 10 mV limit. The wake run took 137 s against 211 s,
+   wake_tied 133 against 217 s and abort 258 against 411 s. The collapse
+   bench keeps trtol 1: its late charge, the full-scale current times the
+   time until the switches open, is read at the step where the pin bridges
+   see the detector, and at 2 and 3 it read 328 and 332 pC against 291 pC
+   (limit 1000 pC), for 10 s saved a run.
+
+Detector sweep in two passes
+   The detector and trip benches swept vddl from 1.7 to 0.5 V in 2 mV steps,
+   601 operating points that took 11 to 14 s a run alone. The detector is a
+   chain of inverters with no state, so a fresh operating point anywhere in
+   the sweep reads as the sweep does: the benches now find the trip on a
+   20 mV grid and then run the 2 mV grid from 100 mV above it to 40 mV below,
+   82 points in all. At tt, 3.0 and 5.0 V, the detector read 0.997 and
+   1.327 V and the trip bench margins of 199.02 and 529.02 mV, as before, and
+   a detector run took 3 to 5 s.
+
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its
    devices afresh and keeps no device positions, so per-device threshold offsets
