@@ -300,7 +300,7 @@ Time-step tolerance with XSPICE devices
    abort 0.000698 mV and 0.8553 to 0.8549 V; powerup 1.305 to 1.302 pC;
    supply 176.86 to 177.00 uA; clockstop 64.03 to 64.01 nC; brownout
    2.016 to 2.039 pC and 1.044 to 1.040 pC late, its residuals 0.002 to
-   0.045 mV against a 10 mV limit (numerical: a few microvolts either way). The wake run took 137 s against 211 s,
+   0.045 mV against a 10 mV limit (numerical residue, tens of microvolts at most). The wake run took 137 s against 211 s,
    wake_tied 133 against 217 s and abort 258 against 411 s. The collapse
    bench keeps trtol 1: its late charge, the full-scale current times the
    time until the switches open, is read at the step where the pin bridges
