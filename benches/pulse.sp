@@ -70,9 +70,9 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(xch.xdut.cath) v(xch.xdut.anin) v(xch.xdut.anout) v(vddl)
-* the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
-* from 7 to 1 for the whole circuit; 3 keeps the figures (doc/design_notes.rst) in less time
-set xtrtol=3
+* trtol stays at the 1 that ngspice sets for XSPICE A devices: at code 1 the load current
+* alternates from one time step to the next (trapezoidal ringing, about 1 % peak to peak at
+* tt), and at 3 it grew to 3.9 % at ff_hot, 5.0 V and broke the settling figure
 tran 20n $&stop_at 38u 250n
 let i_load = i(vmeter)
 let cath = v(xch.xdut.cath)

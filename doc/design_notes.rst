@@ -289,23 +289,36 @@ Time-step tolerance with XSPICE devices
    took 41 s with 2332 accepted points, at 3 35 s with 1753 and at 7 31 s with
    1502 (three runs at once). At 7 the wake bench's first-pulse error moved
    from 0.0170 to 0.178 % and the pulse bench's settling from 0.068 to
-   0.434 us, so the benches set ``xtrtol=3``. Run at tt (ss_cold for
-   brownout) against the clean-clone CI run of d149a39, with about as many
-   runs sharing the cores, the charges and currents kept their values to
-   within 0.2 %, and the small figures moved as follows: imbalance
-   0.00504 to 0.00512 % (code 31), -0.0326 to -0.0328 % and -0.1044 to
-   -0.1038 % (code 1), 0.0761 to 0.0764 % and -0.0012 to -0.0023 %
-   (tph 10); settling 0.068 to 0.048 us and 0.458 to 0.412 us; wake
-   0.0170 to 0.0150 % and 1.848 to 1.844 pC, wake_tied 0.0166 to 0.0152 %;
-   abort 0.000698 mV and 0.8553 to 0.8549 V; powerup 1.305 to 1.302 pC;
-   supply 176.86 to 177.00 uA; clockstop 64.03 to 64.01 nC; brownout
-   2.016 to 2.039 pC and 1.044 to 1.040 pC late, its residuals 0.002 to
-   0.045 mV against a 10 mV limit (numerical residue, tens of microvolts at most). The wake run took 137 s against 211 s,
-   wake_tied 133 against 217 s and abort 258 against 411 s. The collapse
-   bench keeps trtol 1: its late charge, the full-scale current times the
-   time until the switches open, is read at the step where the pin bridges
-   see the detector, and at 2 and 3 it read 328 and 332 pC against 291 pC
-   (limit 1000 pC), for 10 s saved a run.
+   0.434 us, so 3 was tried. Run at tt (ss_cold for brownout) against the
+   clean-clone CI run of d149a39, with about as many runs sharing the cores,
+   the charges and currents kept their values to within 0.2 %, and the small
+   figures moved as follows: imbalance 0.00504 to 0.00512 % (code 31),
+   -0.0326 to -0.0328 % and -0.1044 to -0.1038 % (code 1), 0.0761 to
+   0.0764 % and -0.0012 to -0.0023 % (tph 10); settling 0.068 to 0.048 us
+   and 0.458 to 0.412 us; wake 0.0170 to 0.0150 % and 1.848 to 1.844 pC,
+   wake_tied 0.0166 to 0.0152 %; abort 0.000698 mV and 0.8553 to 0.8549 V;
+   powerup 1.305 to 1.302 pC; supply 176.86 to 177.00 uA; clockstop 64.03 to
+   64.01 nC; brownout 2.016 to 2.039 pC and 1.044 to 1.040 pC late, its
+   residuals 0.002 to 0.045 mV against a 10 mV limit (numerical residue, tens
+   of microvolts at most). The wake run took 137 s against 211 s, wake_tied
+   133 against 217 s and abort 258 against 411 s.
+
+   The clean-clone CI run of 49559fd, with trtol 3 in every XSPICE bench but
+   collapse, took 1732 s and failed settling_code1: 94.9 us at ff_hot, code 1,
+   5.0 V. At code 1 the load current alternates from one time step to the
+   next through the whole anodic phase, and in some runs the cathodic one:
+   trapezoidal ringing, which keeps its point-to-point pattern at step limits
+   of 100, 200 and 250 ns, so it is numerical. At trtol 1 it is 0.47 % peak to
+   peak at tt, 3.0 V and 1.08 % at 5.0 V; at 3 it reached 3.86 % at ff_hot,
+   5.0 V, wider than the 1 % settling band. The charges integrate it out
+   (imbalance -0.122 % there, as at trtol 1). No code-31 record of that run
+   alternates by more than 0.2 % where the current is above 1 uA (pulse,
+   wake, wake_tied, brownout, clockstop). The pulse bench is back at trtol 1;
+   wake, wake_tied, abort, brownout, clockstop, powerup and supply keep 3.
+   The collapse bench keeps trtol 1: its late charge, the full-scale current
+   times the time until the switches open, is read at the step where the pin
+   bridges see the detector, and at 2 and 3 it read 328 and 332 pC against
+   291 pC (limit 1000 pC), for 10 s saved a run.
 
 Detector sweep in two passes
    The detector and trip benches swept vddl from 1.7 to 0.5 V in 2 mV steps,
