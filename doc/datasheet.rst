@@ -155,7 +155,7 @@ Performance
 
 Figures are at vddh 3.0 V, code 31 and 100 us phases unless stated, from
 ``signoff run signoff/dilstim.toml`` in the clean-clone ``.ci/run`` of commit
-0fc6719 (2521 s on 8 cores). Mismatch rows give the mean plus or minus three
+cccd6fa (1906 s on 8 cores). Mismatch rows give the mean plus or minus three
 sigma of 20 fixed-seed samples at each corner. The corners are tt (27 C, vddl
 1.8 V), ss_cold (-20 C, vddl 1.62 V, resistors and capacitors high), ff_hot
 (85 C, vddl 1.98 V, low) and fs_cold (fs, -20 C, vddl 1.62 V, high).
@@ -228,7 +228,7 @@ Whole channel, extracted (c):
      - fs_cold
    * - First pulse after power-up, error 2 us after its edge (startup)
      - 1 %
-     - 0.023 %
+     - 0.019 %
      - ff_hot
    * - Stray charge from power-up to the first start (startup_stray)
      - 10 pC
@@ -236,7 +236,7 @@ Whole channel, extracted (c):
      - fs_cold
    * - The same two with en tied to vddl (startup_tied, startup_tied_stray)
      - 1 %, 10 pC
-     - 0.024 %, 2.27 pC
+     - 0.019 %, 2.27 pC
      - ff_hot, fs_cold
    * - Electrode voltage 1 ms after a 2 us drop of en at the end of CATH (abort_residual)
      - 10 mV
@@ -244,7 +244,7 @@ Whole channel, extracted (c):
      - fs_cold
    * - Lowest electrode voltage through a pulse after that abort (abort_restart)
      - at least 0.7 V
-     - 0.850 V
+     - 0.851 V
      - ff_hot
    * - Cathodic charge after vddl collapses 50 us into CATH (collapse_charge)
      - 1 nC
@@ -256,15 +256,15 @@ Whole channel, extracted (c):
      - ss_cold
    * - Cathodic charge after the phase end with vddl held at 1.1 or 1.3 V (brownout_charge)
      - 1000 pC
-     - 2.02 pC
+     - 2.04 pC
      - ss_cold, 3.0 V, 1.1 V
    * - Electrode voltage 1 ms after that phase end (brownout_residual)
      - 10 mV
-     - 0.0052 mV
-     - ss_cold, 3.0 V, 1.1 V
+     - 0.103 mV
+     - fs_cold, 3.0 V, 1.3 V
    * - Charge after the clock stops 50 us into CATH (clock_stop), listed miss
      - 1 nC
-     - 64.3 nC, missed
+     - 64.2 nC, missed
      - ff_hot
 
 Bridge alone, schematic:

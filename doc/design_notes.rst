@@ -72,7 +72,16 @@ CI time
    That is still above the 30-minute aim; the pulse bench's 80 runs (about
    64 s each with eight sharing the cores), dnl, trip, abort and brownout
    carry most of it, and abort and wake keep the product's 1024-cycle WAKE
-   because their rows depend on it.
+   because their rows depend on it. With trtol 3 in the XSPICE benches but
+   pulse and collapse, and the detector's trip found in two passes (both
+   below), the clean-clone ``.ci/run`` of commit cccd6fa took 1906 s (31.8 min):
+   dilstim.toml 1709 s (rows 1666 s, faults 43 s) and core.toml 124 s.
+   Summed over the runs of each bench with eight sharing the cores, pulse
+   took 5235 s (80 runs), dnl 1685 s (60), abort 1162 s (4), brownout 1098 s
+   (8), trip 859 s (48), wake and wake_tied 570 and 566 s (4 each),
+   compliance 477 s (8), collapse 331 s (4) and detector 319 s (48). The
+   pulse bench is now two fifths of the 12,959 s; at trtol 3 its 80 runs had taken
+   3521 s in the run of 49559fd.
 
 Bridge
 ------
@@ -301,7 +310,9 @@ Time-step tolerance with XSPICE devices
    64.01 nC; brownout 2.016 to 2.039 pC and 1.044 to 1.040 pC late, its
    residuals 0.002 to 0.045 mV against a 10 mV limit (numerical residue, tens
    of microvolts at most). The wake run took 137 s against 211 s, wake_tied
-   133 against 217 s and abort 258 against 411 s.
+   133 against 217 s and abort 258 against 411 s. In CI the brownout residual
+   read up to 0.103 mV (fs_cold, 3.0 V, 1.3 V), where ``make brownout-sweep``
+   at trtol 1 had read at most 0.0145 mV over all its points.
 
    The clean-clone CI run of 49559fd, with trtol 3 in every XSPICE bench but
    collapse, took 1732 s and failed settling_code1: 94.9 us at ff_hot, code 1,

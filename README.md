@@ -26,8 +26,8 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst), the sizing is argued in
 ## Results
 
 The channel's figures come from `signoff run signoff/dilstim.toml`, and the drawn core's from
-`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit 0fc6719 (2521 s on
-8 cores: dilstim.toml 2333 s, core.toml 115 s). The tool leaves each whole table in
+`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit cccd6fa (1906 s on
+8 cores: dilstim.toml 1709 s, core.toml 124 s). The tool leaves each whole table in
 `build/signoff/NAME/spec/table.md`. Channel benches run at vddh 3.0 V and code 31 unless
 stated, at tt, ss_cold, ff_hot and fs_cold. "Extracted (c)" marks a figure of the whole
 channel with the drawn core (DAC array and PMOS mirror) extracted from its layout with
@@ -53,24 +53,24 @@ fixed-seed samples at each corner.
 | Booster phase margin (booster_pm) | 55 deg | 69.6 deg | ff_hot | extracted (c) |
 | Active supply, 5.0 V (active_current) | 120 uA | 36.9 uA | tt | extracted (c) |
 | Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.014 uA; 0.192 uA at 5.0 V | fs_cold | extracted (c) |
-| First pulse after power-up (startup) | 1 % | 0.023 % | ff_hot | extracted (c) |
+| First pulse after power-up (startup) | 1 % | 0.019 % | ff_hot | extracted (c) |
 | Stray charge at power-up (startup_stray) | 10 pC | 2.27 pC | fs_cold | extracted (c) |
-| The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.024 %, 2.27 pC | ff_hot, fs_cold | extracted (c) |
+| The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.019 %, 2.27 pC | ff_hot, fs_cold | extracted (c) |
 | Electrode 1 ms after an abort (abort_residual) | 10 mV | 0.0009 mV | fs_cold | extracted (c) |
-| Lowest electrode voltage in the pulse after an abort (abort_restart) | at least 0.7 V | 0.850 V | ff_hot | extracted (c) |
+| Lowest electrode voltage in the pulse after an abort (abort_restart) | at least 0.7 V | 0.851 V | ff_hot | extracted (c) |
 | Charge after vddl collapses in CATH (collapse_charge) | 1000 pC | 690 pC | ss_cold | extracted (c) |
-| Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.02 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
+| Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.04 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
 | Detector trip above the shifters' limit, 3 sigma (trip_margin) | at least 50 mV | 104 mV | fs_cold, 3.0 V | schematic, mismatch |
 | Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch (trip bench; now the detector bench) |
 | Level shifters not flipping, skew (bridge_flip, bridge_skew) | 0, 25 ns | 0, 1.88 ns | ss_cold | schematic |
 | Mirror ratio at vddh - 0.7 V and mid-rail (mirror_ratio) | within 0.05 % | -0.024 % | ss_cold | extracted (c) |
-| Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.3 nC, missed | ff_hot | extracted (c), listed miss |
+| Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.2 nC, missed | ff_hot | extracted (c), listed miss |
 | Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL |
 
 Outside CI, on the channel with the extracted core (c): `make edge-mismatch` read -1.30 to
 +1.47 % imbalance at code 1 and -1.06 to +1.23 % at code 4 (ss_cold, 20 samples), and `make
 brownout-sweep` read at most 2.02 pC and 0.0145 mV over vddl held at 1.0 to 1.4 V (ss_cold and
-fs_cold, 3.0 and 5.0 V); doc/design_review.rst records both. `make crossings` ran the blocks'
+fs_cold, 3.0 and 5.0 V); doc/design_review.rst records both (commit 7662b62). `make crossings` ran the blocks'
 shortest benches at the other crossings on the schematics (doc/crossings.rst).
 
 The drawn core:
