@@ -322,7 +322,11 @@ Time-step tolerance with XSPICE devices
    of 100, 200 and 250 ns, so it is numerical. At trtol 1 it is 0.47 % peak to
    peak at tt, 3.0 V and 1.08 % at 5.0 V; at 3 it reached 3.86 % at ff_hot,
    5.0 V, wider than the 1 % settling band. The charges integrate it out
-   (imbalance -0.122 % there, as at trtol 1). No code-31 record of that run
+   (imbalance -0.122 % there, as at trtol 1). ngspice's trapezoidal damping
+   (``.options xmu``) removed it on the tt, code 1, 5.0 V deck but ran slower:
+   55 s at trtol 1 undamped, 69 s at trtol 3 with xmu 0.49 (still 0.74 %),
+   129 s at trtol 3 and 171 s at trtol 1 with xmu 0.45 (three runs at once),
+   so it is not used. No code-31 record of that run
    alternates by more than 0.2 % where the current is above 1 uA (pulse,
    wake, wake_tied, brownout, clockstop). The pulse bench is back at trtol 1;
    wake, wake_tied, abort, brownout, clockstop, powerup and supply keep 3.
