@@ -325,7 +325,7 @@ Time-step tolerance with XSPICE devices
    (imbalance -0.122 % there, as at trtol 1). ngspice's trapezoidal damping
    (``.options xmu``) removed it on the tt, code 1, 5.0 V deck but ran slower:
    55 s at trtol 1 undamped, 69 s at trtol 3 with xmu 0.49 (still 0.74 %),
-   129 s at trtol 3 and 171 s at trtol 1 with xmu 0.45 (three runs at once),
+   129 s at trtol 3 and 171 s at trtol 1 with xmu 0.45 (four runs at once),
    so it is not used. No code-31 record of that run
    alternates by more than 0.2 % where the current is above 1 uA (pulse,
    wake, wake_tied, brownout, clockstop). The pulse bench is back at trtol 1;
