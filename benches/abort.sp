@@ -38,7 +38,8 @@ set wr_singlescale
 set wr_vecnames
 save v(elec) v(ret) v(en) v(vddl)
 * the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
-* from 7 to 1 for the whole circuit; 3 keeps the figures (doc/design_notes.rst) in less time
+* from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
+* what each figure moved
 set xtrtol=3
 tran 50n 2450u 1030u 200n
 let elec = v(elec)

@@ -37,7 +37,8 @@ set wr_singlescale
 set wr_vecnames
 save i(vddh) i(vddl) v(xch.xdut.cath) v(xch.xdut.anout) v(start) v(vddl)
 * the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
-* from 7 to 1 for the whole circuit; 3 keeps the figures (doc/design_notes.rst) in less time
+* from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
+* what each figure moved
 set xtrtol=3
 tran 20n 528u 28u 200n
 let i_supply = -(i(vddh) + i(vddl))
