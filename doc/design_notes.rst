@@ -341,7 +341,7 @@ Detector sweep in two passes
    chain of inverters with no state, so a fresh operating point anywhere in
    the sweep reads as the sweep does: the benches now find the trip on a
    20 mV grid and then run the 2 mV grid from 100 mV above it to 40 mV below,
-   82 points in all. At tt, 3.0 and 5.0 V, the detector read 0.997 and
+   61 and 81 points, 142 in all. At tt, 3.0 and 5.0 V, the detector read 0.997 and
    1.327 V and the trip bench margins of 199.02 and 529.02 mV, as before, and
    a detector run took 3 to 5 s.
 
