@@ -11,6 +11,9 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/runs.mk
+include mk/flow.mk
+include mk/model.mk
+include mk/gate.mk
 
 # typical pulse: charges and imbalance at tt, no mismatch
 pulse: rtl layout
