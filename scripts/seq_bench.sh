@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Sequencer testbench in Icarus and Verilator, reset test in Icarus.
+# Sequencer testbench (the sequencer inside the channel model, into the bench load) in
+# Icarus and Verilator, reset test on the bare sequencer in Icarus.
 # Prints failures (both simulators added) and reset_unknown.
 set -u
 
@@ -8,6 +9,7 @@ work=${SIGNOFF_DIR:-build/seq}
 mkdir -p "$work"
 
 rtl=(rtl/dilstim_seq.sv rtl/dilstim_clock_gate.sv)
+model=(model/dilstim_model.sv model/dilstim_randles.sv)
 bench=tests/seq/dilstim_seq_tb.sv
 reset_bench=tests/seq/dilstim_seq_reset_tb.sv
 
@@ -25,14 +27,14 @@ figure() {
 }
 
 # icarus
-iverilog -g2012 -s dilstim_seq_tb -o "$work/seq_tb.vvp" "${rtl[@]}" "$bench" || die "iverilog failed"
+iverilog -g2012 -s dilstim_seq_tb -o "$work/seq_tb.vvp" "${rtl[@]}" "${model[@]}" "$bench" || die "iverilog failed"
 timeout 300 vvp -n "$work/seq_tb.vvp" > "$work/icarus.log" 2>&1 || die "vvp failed, see $work/icarus.log"
 icarus=$(figure failures "$work/icarus.log") || exit 1
 echo "icarus: $icarus failed of $(figure checks "$work/icarus.log") checks"
 
 # verilator
 timeout 600 verilator --binary --timing -j 2 -Mdir "$work/verilator" --top-module dilstim_seq_tb \
-  "${rtl[@]}" "$bench" > "$work/verilator_build.log" 2>&1 || die "verilator failed, see $work/verilator_build.log"
+  "${rtl[@]}" "${model[@]}" "$bench" > "$work/verilator_build.log" 2>&1 || die "verilator failed, see $work/verilator_build.log"
 timeout 300 "$work/verilator/Vdilstim_seq_tb" > "$work/verilator.log" 2>&1 || die "verilated bench failed, see $work/verilator.log"
 verilated=$(figure failures "$work/verilator.log") || exit 1
 echo "verilator: $verilated failed of $(figure checks "$work/verilator.log") checks"

@@ -21,11 +21,21 @@ module dilstim_seq_tb;
   int checks = 0;
   int cycle = 0;
 
-  dilstim_seq dut (
+  real        v_ret, i_norton, g_norton, v_norton, v_elec, i_elec, q;
+
+  dilstim_model dut (
     .clk(clk), .en(en), .start(start), .vddl_ok(vddl_ok),
-    .code(code), .tph(tph), .tgap(tgap), .tsh(tsh),
-    .bit_on(bit_on), .cath(cath), .anin(anin), .anout(anout), .shrt(shrt)
+    .code(code), .tph(tph), .tgap(tgap), .tsh(tsh), .v_ret(v_ret),
+    .bit_on(bit_on), .cath(cath), .anin(anin), .anout(anout), .shrt(shrt),
+    .i_norton(i_norton), .g_norton(g_norton), .v_norton(v_norton)
   );
+
+  dilstim_randles load (
+    .i_norton(i_norton), .g_norton(g_norton), .v_norton(v_norton), .v_ret(v_ret),
+    .v_elec(v_elec), .i_elec(i_elec), .q(q)
+  );
+
+  always @* v_ret = dut.vddh / 2.0;
 
   always #(Period / 2) clk = ~clk;
   always @(posedge clk) cycle++;
@@ -146,6 +156,8 @@ module dilstim_seq_tb;
   int    run_length = 0;
   int    short_length = 0;
   int    shorts [$];
+  int    cath_runs = 0;
+  int    anod_runs = 0;
 
   function automatic string pattern_name();
     if (shrt && !cath && !anin && !anout && bit_on == 0) return "S";
@@ -164,6 +176,8 @@ module dilstim_seq_tb;
     if (name == run_name) begin
       run_length++;
     end else begin
+      if (run_name == "C") cath_runs++;
+      if (run_name == "A") anod_runs++;
       if (run_name == "S") begin
         shorts.push_back(run_length);
       end else begin
@@ -177,6 +191,73 @@ module dilstim_seq_tb;
       run_name = name;
       run_length = 1;
     end
+  end
+
+  // delivered charge of each phase, from the load's exact charge at the output edges
+
+  // Each phase must carry code * i_unit * width within 0.5 %, with i_unit the model's i_bit0, and
+  // the two phases of a whole pulse must agree within |1 - mirror_ratio| + 0.1 %. The typical DAC
+  // is exactly binary and the output conductances move a phase by less than g_source * 1 V /
+  // i_unit = 5e-4, while a factor of 2, a swapped phase or a wrong sign misses by 50 % or more.
+  real     charge_from, cath_charge;
+  realtime phase_from;
+  logic    cath_open = 1'b0;
+  logic    anod_open = 1'b0;
+  logic    cath_whole = 1'b0;
+  int      cath_phases = 0;
+  int      anod_phases = 0;
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  task automatic phase_begin();
+    charge_from = load.charge_now();
+    phase_from = $realtime;
+  endtask
+
+  // a phase cut by a clear is judged on the time it ran
+  task automatic phase_end(input logic anodic);
+    real   charge, nominal, width;
+    logic  whole;
+    string name;
+    whole = en && vddl_ok;
+    width = whole ? held_tph * 1e-6 : ($realtime - phase_from) * 1e-9;
+    nominal = held_code * dut.i_bit[0] * width;
+    charge = anodic ? load.charge_now() - charge_from : charge_from - load.charge_now();
+    name = anodic ? "anodic" : "cathodic";
+    check(charge > 0.995 * nominal && charge < 1.005 * nominal,
+          $sformatf("%s charge %.4f nC, nominal %.4f nC", name, charge * 1e9, nominal * 1e9));
+    if (!anodic) begin
+      cath_charge = charge;
+      cath_whole = whole;
+    end else if (whole && cath_whole) begin
+      check(magnitude(charge / cath_charge - 1.0) <= magnitude(dut.mirror_ratio - 1.0) + 1e-3,
+            $sformatf("phases of %.4f and %.4f nC", cath_charge * 1e9, charge * 1e9));
+      cath_whole = 1'b0;
+    end
+  endtask
+
+  always @(posedge cath) begin
+    phase_begin();
+    cath_open = 1'b1;
+  end
+
+  always @(negedge cath) if (cath_open) begin
+    phase_end(1'b0);
+    cath_open = 1'b0;
+    cath_phases++;
+  end
+
+  always @(posedge anout) begin
+    phase_begin();
+    anod_open = 1'b1;
+  end
+
+  always @(negedge anout) if (anod_open) begin
+    phase_end(1'b1);
+    anod_open = 1'b0;
+    anod_phases++;
   end
 
   // stimulus helpers, all changes a fixed skew after the clock edge
@@ -402,6 +483,11 @@ module dilstim_seq_tb;
     expect_pulses(1, pulse_shape(60, 12), "", "next pulse takes the new words");
     check(held_code == 5'd8, "model holds the new code");
     code = 5'd31;
+
+    // every phase's charge was judged
+    check(cath_phases == cath_runs && anod_phases == anod_runs && cath_runs > 20,
+          $sformatf("charge of %0d cathodic and %0d anodic phases, %0d and %0d ran",
+                    cath_phases, anod_phases, cath_runs, anod_runs));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
