@@ -10,11 +10,12 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import records  # noqa: E402
 from records import RecordError  # noqa: E402
 
+ROUND = os.path.join(ROOT, "tests", "cases", "model_round.params")
 TYPICAL = os.path.join(ROOT, "model", "dilstim_typical.params")
 
 
 def typical_text():
-    with open(TYPICAL) as stream:
+    with open(ROUND) as stream:
         return stream.read()
 
 
@@ -164,11 +165,18 @@ def run_pulse(binary, *plusargs):
 
 def test_model_typical_pulse(pulse_bench):
     # reference: an RK4 integration of the load at 1 ns steps through the same phases
-    result = run_pulse(pulse_bench)
+    result = run_pulse(pulse_bench, f"+params={ROUND}")
     assert result.returncode == 0
     charge = records.figures(result.stdout, ["qc_nc", "qa_nc"])
     assert charge["qc_nc"] == pytest.approx(31.185953, abs=2e-6)
     assert charge["qa_nc"] == pytest.approx(31.184675, abs=2e-6)
+
+
+def test_model_reads_the_typical_file_by_default(pulse_bench):
+    default = run_pulse(pulse_bench)
+    named = run_pulse(pulse_bench, f"+params={TYPICAL}")
+    assert default.returncode == 0 and named.returncode == 0
+    assert records.figures(default.stdout, ["qc_nc", "qa_nc"]) == records.figures(named.stdout, ["qc_nc", "qa_nc"])
 
 
 def test_model_reads_its_file(pulse_bench, tmp_path):
