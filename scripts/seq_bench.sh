@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Sequencer testbench (the sequencer inside the channel model, into the bench load) in
-# Icarus and Verilator, reset test on the bare sequencer in Icarus.
-# Prints failures (both simulators added) and reset_unknown.
+# Icarus and Verilator, reset test on the bare sequencer in Icarus, and both in Icarus on
+# the routed netlist (make flow). Prints failures and reset_unknown, every run added.
 set -u
 
 cd "$(dirname "$0")/.."
@@ -44,5 +44,11 @@ iverilog -g2012 -s dilstim_seq_reset_tb -o "$work/seq_reset_tb.vvp" "${rtl[@]}" 
 timeout 300 vvp -n "$work/seq_reset_tb.vvp" > "$work/reset.log" 2>&1 || die "vvp failed, see $work/reset.log"
 unknown=$(figure reset_unknown "$work/reset.log") || exit 1
 
-echo "failures = $((icarus + verilated))"
-echo "reset_unknown = $unknown"
+# both again on the routed netlist from the flow, icarus
+SIGNOFF_DIR=$work/gate bash scripts/seq_gate.sh > "$work/gate.log" 2>&1 || die "gate-level run failed, see $work/gate.log"
+gate=$(figure failures "$work/gate.log") || exit 1
+gate_unknown=$(figure reset_unknown "$work/gate.log") || exit 1
+echo "routed netlist: $gate failed of $(figure checks "$work/gate.log") checks, $gate_unknown unknown after reset"
+
+echo "failures = $((icarus + verilated + gate))"
+echo "reset_unknown = $((unknown + gate_unknown))"
