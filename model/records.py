@@ -135,6 +135,10 @@ def record_codes(args):
 
     table = codes_table(rows)
     write(os.path.join(args.out, "model_codes.md"), table)
+    write(os.path.join(args.out, "model_codes.csv"),
+          "code,corner,minus_3sigma_pct,nominal_pct,plus_3sigma_pct\n"
+          + "".join(f"{code},{corner},{low:.6f},{nominal:.6f},{high:.6f}\n"
+                    for code, corner, low, nominal, high in rows))
     print(table, end="")
     for column, name in ((2, "-3 sigma"), (3, "nominal"), (4, "+3 sigma")):
         value, label = worst([(row[column], f"code {row[0]}, {row[1]}") for row in rows])
