@@ -223,6 +223,14 @@ def pulse(directory):
     ]
 
 
+def dnl_steps(points):
+    """LSB and the DNL of each step, code 1 to 31, from the end-point line."""
+    lsb = (points[31] - points[0]) / 31.0
+    if lsb <= 0:
+        raise MeasureError("full scale is not above zero scale")
+    return lsb, [(points[k] - points[k - 1]) / lsb - 1.0 for k in range(1, 32)]
+
+
 def dnl(directory):
     """Largest |DNL| over codes 0 to 31 from one sink current per code."""
     code, current = read_table(os.path.join(directory, "dnl.dat"), ["code", "i_sink"])
@@ -235,10 +243,7 @@ def dnl(directory):
         points[int(c)] = i
     if sorted(points) != list(range(32)):
         raise MeasureError(f"codes missing: {sorted(set(range(32)) - set(points))}")
-    lsb = (points[31] - points[0]) / 31.0
-    if lsb <= 0:
-        raise MeasureError("full scale is not above zero scale")
-    steps = [(points[k] - points[k - 1]) / lsb - 1.0 for k in range(1, 32)]
+    lsb, steps = dnl_steps(points)
     worst = max(range(31), key=lambda k: abs(steps[k]))
     return [
         ("dnl_lsb", abs(steps[worst])),
