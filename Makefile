@@ -14,6 +14,7 @@ include mk/runs.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/gate.mk
+include mk/datasheet.mk
 
 # typical pulse: charges and imbalance at tt, no mismatch
 pulse: rtl layout
@@ -23,7 +24,7 @@ test: layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and each one's elapsed time is printed, pass or fail
-signoff: rtl layout
+signoff: rtl layout flow gate
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \
@@ -31,7 +32,7 @@ signoff: rtl layout
 	  echo "== $$config: $$(( $$(date +%s) - start )) s elapsed"; \
 	done; exit $$status
 
-check: rtl seq-test test signoff
+check: rtl flow seq-test gate test signoff
 
 clean:
 	rm -rf build

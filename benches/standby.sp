@@ -6,9 +6,11 @@ standby: en low with the clock running, supply current and the reference pin
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
-.include circuits/dilstim.sp
-.include circuits/dilstim_seq.sp
+.include circuits/dilstim_gl.sp
+* the product sequencer, typed out of the flow's routed netlist by make gate
+.include build/gate/dilstim_seq.sp
 .include benches/fixture.sp
+.include benches/fixture_gate.sp
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -17,7 +19,7 @@ rret ret_src ret 10
 xload elec ret randles
 xref iref_src 0 ref_source
 viref iref_src iref 0
-xclk clk 0 clock_source
+xclk clk 0 clock_stepped
 ren en 0 200
 cen en 0 100f
 rstart start 0 200

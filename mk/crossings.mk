@@ -5,7 +5,7 @@ CROSSING_BENCHES := standby dnl compliance booster bridge trip
 
 .PHONY: crossings
 
-crossings: rtl layout
+crossings: rtl layout gate
 	mkdir -p build/crossings
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --schematic \
 	  --out build/crossings/blocks | tee build/crossings/blocks.log
