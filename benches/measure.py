@@ -386,33 +386,31 @@ def clockstop(directory):
 
 
 def supply(directory):
-    """Larger of the IDLE and CATH averages of I(vddh) + I(vddl), and the pulse average.
+    """Larger of the IDLE and CATH averages of I(vddh) + I(vddl).
 
     IDLE is averaged over the 10 us that end 0.5 us before the start edge (the
     deck places the start after WAKE), CATH from 20 us after its edge to 10 us
-    before its end. The pulse average runs from 2 us before CATH (WARM) to 4 us
-    after ANOD (SHORT at tsh = 4) and includes the mirror-input copy.
+    before its end. The record may end after CATH.
     """
-    time, current, cath, anout, start, vddl = read_table(
-        os.path.join(directory, "supply.dat"), ["time", "i_supply", "cath", "anout", "start", "vddl"])
+    time, current, cath, start, vddl = read_table(
+        os.path.join(directory, "supply.dat"), ["time", "i_supply", "cath", "start", "vddl"])
     check_time(time)
     threshold = 0.5 * max(vddl)
     start_rise = one_edge(time, start, threshold, True, "start")
-    cath_rise, cath_fall, anout_rise, anout_fall = phase_windows(time, cath, anout, threshold)
-    if not start_rise < cath_rise:
-        raise MeasureError("the start comes after the cathodic phase")
-    if start_rise - 10.5e-6 < time[0] or anout_fall + 4e-6 > time[-1]:
-        raise MeasureError("the record does not cover the idle window and the pulse")
+    cath_rise = one_edge(time, cath, threshold, True, "cath")
+    cath_fall = one_edge(time, cath, threshold, False, "cath")
+    if not start_rise < cath_rise < cath_fall:
+        raise MeasureError("the start, the cathodic phase and its end are out of order")
+    if start_rise - 10.5e-6 < time[0] or cath_fall > time[-1]:
+        raise MeasureError("the record does not cover the idle window and the cathodic phase")
     if cath_fall - cath_rise < 40e-6:
         raise MeasureError("the cathodic phase is shorter than 40 us")
     idle = mean(time, current, start_rise - 10.5e-6, start_rise - 0.5e-6)
     during = mean(time, current, cath_rise + 20e-6, cath_fall - 10e-6)
-    pulse_average = mean(time, current, cath_rise - 2e-6, anout_fall + 4e-6)
     return [
         ("active_ua", max(idle, during) * 1e6),
         ("cath_ua", during * 1e6),
         ("idle_ua", idle * 1e6),
-        ("pulse_avg_ua", pulse_average * 1e6),
     ]
 
 

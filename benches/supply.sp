@@ -1,4 +1,4 @@
-supply: enabled supply current in IDLE and in CATH, and the average over a pulse with tgap 255
+supply: enabled supply current in IDLE and in CATH, with the gate-level sequencer
 .include circuits/dilstim_bias.sp
 .include circuits/dilstim_dac.sp
 .include circuits/dilstim_mirror.sp
@@ -6,11 +6,15 @@ supply: enabled supply current in IDLE and in CATH, and the average over a pulse
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_analog.sp
-.include circuits/dilstim.sp
-.include benches/seq_wake32.sp
+.include circuits/dilstim_gl.sp
+* a bench build of the sequencer with a 32-cycle WAKE, synthesised from the product RTL by
+* make gate and not placed. With the product's 1024 cycles the record would need another
+* 1 ms at transistor level
+.include build/gate/dilstim_seq_wake32.sp
 .include benches/fixture.sp
+.include benches/fixture_gate.sp
 
-.param code=31 tph=100 tgap=255 tsh=4
+.param code=31 tph=100 tgap=4 tsh=4
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -19,8 +23,10 @@ rret ret_src ret 10
 xload elec ret randles
 xop_short elec ret 0 op_short
 xref iref 0 ref_source
-xclk clk 0 clock_source
-ven en_src 0 {vddl}
+xclk clk 0 clock_stepped
+* en rises 0.1 us in, so that the operating point finds the sequencer cleared: with en high
+* its flip-flops have no defined state there
+ven en_src 0 pwl(0 0 0.1u 0 0.11u {vddl})
 ren en_src en 200
 cen en 0 100f
 vstart start_src 0 pwl(0 0 48.37u 0 48.375u {vddl} 51.37u {vddl} 51.375u 0)
@@ -35,17 +41,15 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vddh) i(vddl) v(xch.xdut.cath) v(xch.xdut.anout) v(start) v(vddl)
-* the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
-* from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
-* what each figure moved
-set xtrtol=3
-tran 20n 528u 28u 200n
+save i(vddh) i(vddl) v(xch.xdut.cath) v(start) v(vddl)
+* the record ends a few microseconds after CATH, which is all the row needs: with the
+* sequencer at transistor level, a record through the anodic phase and a 255-cycle gap
+* ran past the bench's 30-minute time-out
+tran 20n 160u 28u 200n
 let i_supply = -(i(vddh) + i(vddl))
 let cath = v(xch.xdut.cath)
-let anout = v(xch.xdut.anout)
 let start = v(start)
 let vddl = v(vddl)
-wrdata supply.dat i_supply cath anout start vddl
+wrdata supply.dat i_supply cath start vddl
 .endc
 .end

@@ -307,39 +307,55 @@ def test_collapse_known(tmp_path):
     assert result["late_pc"] == pytest.approx(310e-6 * (103.95e-6 - trip) * 1e12, rel=2e-3)
 
 
-def supply_rows(cath_current, idle_current, copy=310e-6):
+def supply_rows(cath_current, idle_current, copy=310e-6, end=215e-6):
     rows = []
-    for k in range(3301):
+    for k in range(int(round(end / 0.1e-6)) + 1):
         t = k * 0.1e-6
         start = VDDL if 100e-6 <= t < 103e-6 else 0.0
         cath = VDDL if 110e-6 <= t < 210e-6 else 0.0
-        anout = VDDL if 214e-6 <= t < 314e-6 else 0.0
         current = idle_current
         if cath:
             current = cath_current
-        elif 108e-6 <= t < 110e-6 or 212e-6 <= t < 314e-6:
+        elif 108e-6 <= t < 110e-6 or t >= 212e-6:
             current = idle_current + copy
-        rows.append((t, current, cath, anout, start, VDDL))
+        rows.append((t, current, cath, start, VDDL))
     return rows
 
 
-SUPPLY = ["time", "i_supply", "cath", "anout", "start", "vddl"]
+SUPPLY = ["time", "i_supply", "cath", "start", "vddl"]
 
 
 def test_supply_larger_window_both_orders(tmp_path):
     for cath_current, idle_current, expected in ((60e-6, 50e-6, 60), (50e-6, 70e-6, 70)):
         write(tmp_path, "supply.dat", SUPPLY, supply_rows(cath_current, idle_current))
-        assert figures(measure.supply(str(tmp_path)))["active_ua"] == pytest.approx(expected, rel=1e-3)
+        result = figures(measure.supply(str(tmp_path)))
+        assert result["active_ua"] == pytest.approx(expected, rel=1e-3)
+        assert result["cath_ua"] == pytest.approx(cath_current * 1e6, rel=1e-3)
+        assert result["idle_ua"] == pytest.approx(idle_current * 1e6, rel=1e-3)
 
 
-def test_supply_pulse_average(tmp_path):
-    write(tmp_path, "supply.dat", SUPPLY, supply_rows(50e-6, 50e-6))
-    expected = 50 + 310 * 104 / 210
-    assert figures(measure.supply(str(tmp_path)))["pulse_avg_ua"] == pytest.approx(expected, rel=2e-3)
+def test_supply_windows_leave_out_the_mirror_copy(tmp_path):
+    # WARM's copy just before CATH and PRE's after it are outside both windows
+    write(tmp_path, "supply.dat", SUPPLY, supply_rows(50e-6, 40e-6, copy=1e-3))
+    assert figures(measure.supply(str(tmp_path)))["active_ua"] == pytest.approx(50, rel=1e-3)
 
 
 def test_supply_missing_phase(tmp_path):
-    rows = [(t, i, 0.0, a, s, v) for t, i, c, a, s, v in supply_rows(50e-6, 50e-6)]
+    rows = [(t, i, 0.0, s, v) for t, i, c, s, v in supply_rows(50e-6, 50e-6)]
+    write(tmp_path, "supply.dat", SUPPLY, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_record_ending_in_cath_fails(tmp_path):
+    write(tmp_path, "supply.dat", SUPPLY, supply_rows(50e-6, 50e-6, end=200e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_start_after_cath_fails(tmp_path):
+    rows = [(t, i, c, VDDL if 150e-6 <= t < 153e-6 else 0.0, v)
+            for t, i, c, s, v in supply_rows(50e-6, 50e-6)]
     write(tmp_path, "supply.dat", SUPPLY, rows)
     with pytest.raises(measure.MeasureError):
         measure.supply(str(tmp_path))
