@@ -17,6 +17,11 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# The kit's ss model of the hvt PMOS of 0.42/0.5 in dlygate4sd3_1 fails ngspice's own
+# parameter check (Dsub negative, Pclm not positive), and at ss, 85 C and 1.62 V two of
+# these hold cells drew 0.78 uA in the standby bench; no other cell has that device
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 # en gates the clock, and report_checks from en never returns
 export SKIP_REPORT_METRICS = 1
 
