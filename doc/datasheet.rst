@@ -18,11 +18,13 @@ The DAC array and the PMOS mirror (dilstim_core) are drawn. Every whole-channel
 figure below is from the channel with that core extracted from its layout with
 capacitance ("extracted (c)"), and the other blocks (bias, sink, bridge and the
 kit's output buffers) as schematics with junction areas and estimated wire loads
-between the blocks. The core's mirror row is judged on the core alone extracted
+between the blocks. In the standby and supply benches the sequencer is the kit's
+cells at transistor level: the flow's routed netlist in standby, a synthesised
+build in supply. The core's mirror row is judged on the core alone extracted
 with wire resistance and capacitance ("extracted (rc)"). The level-shifter and
-detector rows come from the bridge's schematic alone. The real-number model is
-not built, so no figure comes from a model. The run that made each figure is
-named beside it.
+detector rows come from the bridge's schematic alone. Figures marked "model"
+come from the real-number model, "RTL" and "routed netlist" from logic
+simulation of the sequencer. The run that made each figure is named beside it.
 
 Ports
 -----
@@ -155,161 +157,244 @@ Performance
 
 Figures are at vddh 3.0 V, code 31 and 100 us phases unless stated, from
 ``signoff run signoff/dilstim.toml`` in the clean-clone ``.ci/run`` of commit
-cccd6fa (1906 s on 8 cores). Mismatch rows give the mean plus or minus three
-sigma of 20 fixed-seed samples at each corner. The corners are tt (27 C, vddl
-1.8 V), ss_cold (-20 C, vddl 1.62 V, resistors and capacitors high), ff_hot
-(85 C, vddl 1.98 V, low) and fs_cold (fs, -20 C, vddl 1.62 V, high).
+d6713c6 (1825 s on 8 cores: dilstim.toml 1624 s, core.toml 64 s). Mismatch
+rows give the mean plus or minus three sigma of 20 fixed-seed samples at each
+corner. The corners are tt (27 C, vddl 1.8 V), ss_cold
+(-20 C, vddl 1.62 V, resistors and capacitors high), ff_hot (85 C, vddl
+1.98 V, low) and fs_cold (fs, -20 C, vddl 1.62 V, high); the standby rows run
+each corner at 85 C. The Source column says what was simulated: "extracted
+(c)" is the channel with the drawn core extracted with capacitance, the other
+blocks as schematics.
 
-Whole channel, extracted (c):
+Whole channel:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 18 24
+   :widths: 36 16 16 14 18
 
    * - Figure
      - Limit
      - Worst
      - Where
+     - Source
    * - Charge per phase, cathodic (function_typical)
      - 29.45 to 32.55 nC
      - 31.19 nC
      - tt
+     - extracted (c)
    * - Charge per phase, anodic (function)
      - 27.9 to 34.1 nC
      - 30.99 to 31.30 nC
      - fs_cold, ff_hot
+     - extracted (c)
    * - Charge imbalance (Qc - Qa)/Qc, no trim (imbalance)
      - within 1.5 % (stretch 0.75 %)
      - +0.61 %, -0.51 %
-     - ss_cold, mismatch
+     - ss_cold
+     - extracted (c), mismatch
    * - DNL, codes 0 to 31 (dnl)
      - 0.5 LSB (stretch 0.25 LSB)
      - 0.201 LSB
-     - ss_cold, mismatch
+     - ss_cold
+     - extracted (c), mismatch
    * - Current change, electrode 0.7 V from either rail, sink and source (compliance)
      - 1 %
      - 0.052 %
      - ff_hot, 5.0 V
+     - extracted (c)
    * - Settling to 1 % after each phase edge (settling)
      - 2 us
      - 0.071 us
      - fs_cold
+     - extracted (c)
    * - Settling at code 1, 3.0 and 5.0 V (settling_code1)
      - 2 us
      - 0.143 us
      - ff_hot, 5.0 V
+     - extracted (c)
    * - Imbalance at code 1, 3.0 and 5.0 V, no mismatch (imbalance_code1)
      - within 0.3 %
      - -0.122 %
      - ff_hot, 5.0 V
+     - extracted (c)
    * - Imbalance with 10 us phases, 3.0 and 5.0 V, no mismatch (imbalance_short_phase)
      - within 0.3 %
      - +0.081 %
      - ss_cold, 3.0 V
+     - extracted (c)
    * - Mirror output against input, output at vddh - 0.7 V and mid-rail (mirror_ratio)
      - within 0.05 %
      - -0.024 %
      - ss_cold
+     - extracted (c)
    * - Booster phase margin, codes 1, 2 and 31, both loads (booster_pm)
      - at least 55 deg
      - 69.6 deg
      - ff_hot
+     - extracted (c)
    * - Active supply, IDLE and CATH, 5.0 V (active_current)
      - 120 uA
-     - 36.9 uA
+     - 37.6 uA
      - tt
+     - extracted (c), synthesised sequencer at transistor level
    * - Standby supply, en low, 85 C (standby_current)
      - 1 uA
-     - 0.014 uA
-     - fs_cold
+     - 0.171 uA
+     - ff_hot
+     - extracted (c), routed sequencer at transistor level
    * - Standby supply, en low, 85 C, 5.0 V (standby_5v)
      - 1 uA
-     - 0.192 uA
-     - fs_cold
+     - 0.337 uA
+     - ff_hot, 5.0 V
+     - extracted (c), routed sequencer at transistor level
    * - First pulse after power-up, error 2 us after its edge (startup)
      - 1 %
      - 0.019 %
      - ff_hot
+     - extracted (c)
    * - Stray charge from power-up to the first start (startup_stray)
      - 10 pC
      - 2.27 pC
      - fs_cold
+     - extracted (c)
+   * - The first 60 us of that power-up (powerup_stray)
+     - 10 pC
+     - 1.60 pC
+     - fs_cold
+     - extracted (c)
    * - The same two with en tied to vddl (startup_tied, startup_tied_stray)
      - 1 %, 10 pC
      - 0.019 %, 2.27 pC
      - ff_hot, fs_cold
+     - extracted (c)
    * - Electrode voltage 1 ms after a 2 us drop of en at the end of CATH (abort_residual)
      - 10 mV
      - 0.0009 mV
      - fs_cold
+     - extracted (c)
    * - Lowest electrode voltage through a pulse after that abort (abort_restart)
      - at least 0.7 V
      - 0.851 V
      - ff_hot
+     - extracted (c)
    * - Cathodic charge after vddl collapses 50 us into CATH (collapse_charge)
      - 1 nC
      - 0.69 nC
      - ss_cold
+     - extracted (c)
    * - Electrode voltage 1 ms after that collapse (collapse_residual)
      - 10 mV
      - 0.0005 mV
      - ss_cold
+     - extracted (c)
    * - Cathodic charge after the phase end with vddl held at 1.1 or 1.3 V (brownout_charge)
      - 1000 pC
      - 2.04 pC
      - ss_cold, 3.0 V, 1.1 V
+     - extracted (c)
    * - Electrode voltage 1 ms after that phase end (brownout_residual)
      - 10 mV
      - 0.103 mV
      - fs_cold, 3.0 V, 1.3 V
+     - extracted (c)
    * - Charge after the clock stops 50 us into CATH (clock_stop), listed miss
      - 1 nC
      - 64.2 nC, missed
      - ff_hot
+     - extracted (c)
+   * - Model against transistors, worse phase's charge (model_agreement)
+     - 1 %
+     - 0.027 %
+     - fs_cold
+     - model against extracted (c)
 
-Bridge alone, schematic:
+Bridge alone:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 18 24
+   :widths: 36 16 16 14 18
 
    * - Figure
      - Limit
      - Worst
      - Where
+     - Source
    * - Level shifters not flipping, vddh 3.0 and 5.0 V, vddl 1.62 and 1.98 V (bridge_flip)
      - 0
      - 0
      - every corner
+     - schematic
    * - Delay skew between level shifters (bridge_skew)
      - 25 ns
      - 1.88 ns
      - ss_cold, 3.0 V, vddl 1.62 V
+     - schematic
    * - Detector trip above the shifters' lowest working vddl, 3.0 V, mean - 3 sigma (trip_margin)
      - at least 50 mV
      - 104 mV
      - fs_cold
+     - schematic, mismatch
    * - 1.62 V less the detector trip, 5.0 V, mean - 3 sigma (trip_headroom)
      - at least 100 mV
      - 172 mV
      - fs_cold
+     - schematic, mismatch
    * - The same two without mismatch, 3.0 and 5.0 V (trip_margin_corners, trip_headroom_corners)
      - 50 mV, 100 mV
      - 133 mV, 183 mV
      - fs_cold
+     - schematic
+
+Sequencer logic (the flow's slack at its own slow and fast corners):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 14 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Failed checks of the sequencer bench around the model (sequencer_bench)
+     - 0
+     - 0
+     - Icarus, Verilator
+     - RTL and routed netlist
+   * - Outputs unknown after reset (sequencer_reset)
+     - 0
+     - 0
+     - Icarus
+     - RTL and routed netlist
+   * - Detailed-route and antenna violations (flow_violations)
+     - 0
+     - 0
+     - final route
+     - routed netlist
+   * - Setup slack (flow_setup_slack)
+     - at least 0
+     - 499.06 ns
+     - ss_n40C_1v60
+     - routed netlist
+   * - Hold slack (flow_hold_slack)
+     - at least 0
+     - 0.122 ns
+     - ff_100C_1v95
+     - routed netlist
 
 The drawn core alone, extracted (rc), from ``signoff run signoff/core.toml`` in
 the same CI run: the mirror error (I(pout) - I(pin))/I(pin) at full scale is
 +0.54 % / -0.51 % at tt (limit 1.5 %, stretch 0.75 %, core_mirror).
 
-The pulse, supply, brownout, collapse and clockstop benches run a bench build
-of the sequencer with a 32-cycle WAKE (benches/seq_wake32.sp), with the
+The pulse, brownout, collapse and clockstop benches run a bench build of the
+sequencer with a 32-cycle WAKE (benches/seq_wake32.sp), and the supply bench
+the same build synthesised as kit cells (``make gate``), with the
 electrode held on ret at the operating point as the product's STANDBY short
 holds it; the wake, wake_tied and abort benches run the product's 1024 cycles
 (doc/design_notes.rst, "Pulse run time and the WAKE").
 
-The imbalance, DNL, compliance, settling, booster, supply, standby and start-up
-rows are the specification's. The rows on en tied to vddl, the level shifters,
+The imbalance, DNL, compliance, settling, booster, supply, standby, start-up,
+model-agreement, sequencer and flow rows are the specification's. The rows on en tied to vddl, the level shifters,
 the detector's trip, the abort, the vddl collapse and brown-out, code-1 and
 short-phase imbalance, code-1 settling, standby at 5.0 V and the mirror ratio
 are the project's own, from the design review.
@@ -325,16 +410,216 @@ over a whole pulse at tgap = 255 (WARM to the end of SHORT, 463 us) the supply
 current at tt and 5.0 V is 177 uA, of which about 67 uA is the
 anodic electrode current (supply bench, ``signoff sim signoff/dilstim.toml
 supply --corner tt`` on the benches of commit 0fc6719 before their KLU option,
-extracted (c): pulse_avg_ua 176.8).
+with the sequencer co-simulated as RTL, extracted (c): pulse_avg_ua 176.8).
+The supply bench of this release ends its record after CATH and no longer
+prints the pulse average.
 
-The logic's share of vddl is not simulated: the sequencer runs as Verilog in
-d_cosim, and only its kit output buffers, the input inverters of the level
-shifters and the detector's vddl inverter draw current. The share comes from
-the gate-level netlist once the flow exists.
+In the supply and standby benches the sequencer is the kit's cells at
+transistor level, so both count the logic's leakage and switching current. In
+standby the clock keeps running; the clock gate holds the sequencer's own clock
+still, and what the logic draws from vddl is the leakage of its cells and the
+clock's input cells switching. In the CI run named under Performance the
+standby bench drew 0.012 to 0.160 uA from vddl over the corners at 85 C (most
+at ff_hot), and the supply bench 37.6 uA in all at tt and 5.0 V, where the
+co-simulated sequencer had read 36.9 uA (CI run of cccd6fa).
 
 In standby the reference keeps flowing into iref from its own supply, through a
 path to vss that draws nothing from vddh. The datasheet's standby figure
 excludes it, and the system is expected to switch the reference off.
+
+Real-number model
+-----------------
+
+model/dilstim_model.sv is a SystemVerilog model of the channel for chip
+simulations in Icarus Verilog and Verilator. It holds the product sequencer
+(rtl/dilstim_seq.sv) and turns its outputs into the channel seen from the
+electrode, a Norton source ``i = i_norton - g_norton (v_elec - v_norton)``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - i_norton
+     - g_norton
+     - v_norton
+   * - CATH
+     - -(sum of i_bit[k] over the bits on)
+     - g_sink
+     - vddh/2
+   * - ANOD
+     - mirror_ratio times the same sum
+     - g_source
+     - vddh/2
+   * - short (STANDBY, WAKE, IDLE, SHORT)
+     - 0
+     - 1/r_short
+     - v_ret
+   * - otherwise (WARM, GAP, PRE)
+     - 0
+     - 0
+     - (none: the electrode is open)
+
+model/dilstim_randles.sv is the bench load (Rs 1 kohm, Cdl 100 nF, Rp
+10 Mohm) driven by that source. Between two changes of the source it
+integrates the voltage on Cdl and the delivered charge in closed form, so a
+long train carries its charge residue without a time-step error.
+
+The ten parameters (vddh, i_bit0 to i_bit4, mirror_ratio, g_sink, g_source,
+r_short) are read from a file of ``name value`` lines given by
+``+params=FILE``; without it the model reads model/dilstim_typical.params.
+A missing, repeated, unknown, negative or unparsed parameter stops the
+simulation. The model bench (``benches/model.py``, one run a corner in
+``signoff run signoff/dilstim.toml``) measures them on the channel's signed
+cells at each corner: the unit currents from the dnl deck's operating points,
+and the mirror ratio, the two output conductances and the short's resistance
+from benches/model_states.sp. It writes them to params.txt in its run folder,
+runs the model through one full-scale pulse in Icarus, runs the transistor
+pulse deck at the same corner, and prints err_pct, the worse phase's charge
+difference (row model_agreement, at most 1 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - err_pct (model_agreement, at most 1 %)
+     - Unit current (uA)
+     - Mirror ratio - 1 (%)
+     - g_sink (nS)
+     - g_source (nS)
+     - r_short (ohm)
+   * - tt
+     - 0.022
+     - 10.063
+     - -0.0035
+     - 34.8
+     - 90.8
+     - 38.9
+   * - ss_cold
+     - 0.022
+     - 10.021
+     - -0.0074
+     - 34.7
+     - 83.9
+     - 47.9
+   * - ff_hot
+     - 0.018
+     - 10.100
+     - -0.0048
+     - 56.9
+     - 102.9
+     - 35.3
+   * - fs_cold
+     - 0.027
+     - 10.002
+     - -0.0032
+     - 37.4
+     - 91.0
+     - 47.9
+
+From the model bench in the CI run named under Performance; the unit current
+is the sum of the five bits' currents over 31. The model's figures are the
+model's, the comparison is against the transistor pulse with the core
+extracted (c).
+
+The same model runs in Verilator in ``make check``: the sequencer bench
+(tests/seq/dilstim_seq_tb.sv) runs around it in both simulators.
+
+Two records run outside CI, on the model only; their figures are model
+figures:
+
+* ``make model-codes PARAMS_DIR=build/signoff/dilstim/spec/model`` runs one
+  pulse at every code 1 to 31 at each corner, with the mirror ratio as
+  measured and moved by plus and minus the mirror's 3 sigma error (0.54 %,
+  row core_mirror at tt, extracted (rc)), from the parameters of the CI run
+  named under Performance. On d6713c6 (372 runs, 2.0 s): the nominal
+  imbalance is +0.0014 to +0.0064 % over every code and corner, and the worst
+  is +0.546 % at code 1, ss_cold, with the mirror 3 sigma low, against the
+  1.5 % limit. The record is model/records.py's table, build/records/
+  model_codes.md.
+* ``make model-train`` runs 1,000 full-scale pulses at 100 Hz (tph 100, tgap
+  4, tsh 4) into the bench load in Verilator, with the typical parameters
+  (model/dilstim_typical.params) and the mirror ratio moved by plus and minus
+  0.54 %. Run on commit d6713c6: the short returns the electrode to
+  ret between pulses, so the voltage on Cdl before each start is at most
+  7.4e-40 uV in either run, zero within the arithmetic; right after the last anodic phase Cdl holds +1.708 mV
+  (+3 sigma) and -1.661 mV (-3 sigma), the imbalance of one pulse, which the
+  short then removes. Each run took about 2.4 s.
+
+Sequencer logic
+---------------
+
+rtl/dilstim_seq.sv is synthesisable SystemVerilog; its clock is gated by the
+kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) with en, so the logic holds
+still in STANDBY. flow/run.sh takes it through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (``make flow``): a 1 us clock with 0.1 ns uncertainty and a
+5 % derate on cell and wire delays (flow/constraint.sdc), the slow corner
+ss_n40C_1v60 and the fast corner ff_100C_1v95 (the kit has no library above
+1.95 V, which stands in for vddl's 1.98 V), and SKIP_REPORT_METRICS = 1,
+because the stock metrics' report_checks from en does not return (design
+review R11). flow/sta.tcl times the routed netlist at both corners, and the
+flow bench prints its violations and slack (Performance, sequencer logic).
+The routed netlist holds 345 cells, 46 of them flip-flops, in 3516 um2 of
+cells at 40 % utilisation (the flow's route log in the CI run named under
+Performance). The flow does not use the hold cell dlygate4sd3_1, whose slow
+model is invalid (doc/design_notes.rst, "A hold cell with an invalid slow
+model").
+
+The self-checking sequencer bench (tests/seq/dilstim_seq_tb.sv) runs around
+the real-number model and checks the phase widths, the gap and the short in
+clock cycles and the charge of each phase, in Icarus and Verilator; the reset
+test in Icarus fails on any unknown output. ``make seq-test`` runs both on the
+RTL and, in Icarus, on the routed netlist with the kit's cell models
+(scripts/seq_gate.sh). In the CI run named under Performance, Icarus ran
+17,634 checks on the RTL and the same on the routed netlist and Verilator
+17,631, with no failure, and no output was unknown after reset (rows
+sequencer_bench and sequencer_reset, RTL and routed netlist).
+
+``make gate`` types the routed netlist out as one SPICE subcircuit of the
+kit's cells (scripts/gen_seq_spice.py), and the standby bench runs it at
+transistor level in place of the co-simulated RTL (circuits/dilstim_gl.sp).
+The supply bench runs a bench build of the same RTL with a 32-cycle WAKE,
+synthesised by ``make gate`` and not placed, so it has none of the flow's
+buffers and hold cells.
+
+Curves
+------
+
+The plots come from ``scripts/plot_datasheet.py`` (``make datasheet-plots``)
+on the folders of the CI run named under Performance and of ``make
+datasheet-data`` run on the same build (clean clone of d6713c6); the
+layout plot comes from ``make layout-plot``.
+
+.. image:: plot_pulse.png
+
+The biphasic pulse into the bench load at tt and 3.0 V, code 31: the
+transistor pulse (extracted (c)) and the model with the parameters measured at
+the same corner, from the model bench's tt run.
+
+.. image:: plot_dnl.png
+
+Sink current against code and its DNL at tt, extracted (c): the dnl bench's
+operating points without mismatch (from the model bench) and its 20 mismatch
+samples.
+
+.. image:: plot_imbalance_code.png
+
+Imbalance against code from the model (``make model-codes``), with the band of
+the mirror's 3 sigma error (0.54 %, the extracted core's core_mirror row at
+tt), and the transistor pulses without mismatch at codes 1 and 31, extracted
+(c).
+
+.. image:: plot_output.png
+
+Sink and source current at full scale against the electrode voltage at tt,
+ss_cold and ff_hot, vddh 3.0 and 5.0 V, extracted (c) (benches/output.sp, a
+slow ramp of the electrode, run by ``make datasheet-data`` and not by CI). The
+thin lines mark 0.7 V from either rail. Below about 0.5 V the sink leaves
+saturation, and its booster recovers with some ringing as the ramp climbs.
+
+.. image:: plot_histogram.png
+
+Imbalance of the pulse bench's 20 mismatch samples at tt, ss_cold and ff_hot
+(the corners where the imbalance row draws samples), code 31, extracted (c).
 
 Layout
 ------
@@ -361,10 +646,11 @@ pulse run took ten times as long (doc/design_notes.rst).
 Limits of this release
 ----------------------
 
-The following are not built yet and stand in ``signoff/pending``: the
-real-number model, the sequencer's place-and-route flow, the gate-level
-sequencer in the standby and supply benches, and the planted fault in a circuit
-figure of the model. The clock-stop case is a listed miss. The gradient rows of
-the drawn core stand open because the sign-off command cannot apply a
-per-device gradient to its flat netlist, and the same case runs as a project
-test.
+The clock-stop case (clock_stop) is a listed miss in ``signoff/pending``:
+nothing ends a phase when clk stops with en high, and the on-time limit in the
+vddh domain is not designed yet. The booster's small-step overshoot does not
+agree with its phase margin within 5 degrees at tt (a project check, listed in
+the same file). The gradient rows of the drawn core stand open because the
+sign-off command cannot apply a per-device gradient to its flat netlist; the
+same case runs as a project test. ngspice has no periodic noise analysis, and
+this datasheet gives no noise figure.

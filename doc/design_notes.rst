@@ -81,7 +81,12 @@ CI time
    (8), trip 859 s (48), wake and wake_tied 570 and 566 s (4 each),
    compliance 477 s (8), collapse 331 s (4) and detector 319 s (48). The
    pulse bench is now two fifths of the 12,959 s; at trtol 3 its 80 runs had taken
-   3521 s in the run of 49559fd.
+   3521 s in the run of 49559fd. With the model bench, the flow and the
+   gate-level sequencer in the standby and supply benches, the clean-clone
+   ``.ci/run`` of commit d6713c6 took 1825 s (30.4 min): the flow 89 s before
+   the configurations, dilstim.toml 1624 s (faults 34 s) and core.toml 64 s.
+   The gate-level supply run took 1194 s and the eight gate-level standby runs
+   2374 s in all (from their logs' times, eight runs sharing the cores).
 
 Bridge
 ------
@@ -353,6 +358,96 @@ Gradient step and the flat netlist
    writes the offsets there. The sign-off command refuses a command bench that
    does not read its own netlist, so the gradient rows stand open in the pending
    list, and the same core case runs as a project test.
+
+Model, flow and gate-level logic
+--------------------------------
+
+Output conductance lost in six digits
+   ngspice's ``echo`` prints six significant digits. The sink's output
+   conductance of about 35 nS moves a 312 uA current by about 35 nA over 1 V,
+   which six digits of the current resolve only to about 1 nA, a few per cent
+   of the conductance. benches/model_states.sp takes the differences of current
+   and electrode voltage inside ngspice and prints those.
+
+Flow settings not read again
+   The stock flow's make keeps its results when only the design's config.mk
+   changes, so a changed setting (the derate, a corner) left old results in
+   place. flow/run.sh starts every run from an empty build/flow.
+
+Timing reports from en never end (design review R11)
+   en gates the clock through the kit's clock-gate cell, and the stock flow's
+   report_checks from that input did not return. The flow runs with
+   SKIP_REPORT_METRICS = 1, and flow/sta.tcl times the routed netlist itself at
+   the slow and the fast corner with a 5 % derate.
+
+Hold cells on the host words
+   Hold repair put delay cells on the paths from code, tph, tgap and tsh, which
+   the host writes well before a start and which are read only from an
+   accepted start on. The cells only added delay and leakage. The host words
+   have no hold check (flow/constraint.sdc), and the fast corner's hold slack
+   stands on the paths inside the sequencer.
+
+A hold cell with an invalid slow model
+   The first CI run with the routed sequencer in the standby bench read
+   0.80 uA at ss_cold, 85 C (0.95 uA at 5.0 V), against 0.046 uA at tt and
+   0.17 uA at ff_hot, all of it static and from vddl. One operating point of
+   each of the netlist's cell types, inputs low, at the standby bench's
+   corners put 779 nA of the 782 nA at ss in the two dlygate4sd3_1 hold cells,
+   whose 0.42/0.5 hvt PMOS falls in a bin of the kit's ss model that ngspice's
+   own parameter check rejects (Dsub negative, Pclm not positive; signoff runs
+   ngspice with that check off). No other cell of the library has that
+   device. The flow no longer uses dlygate4sd3_1 (flow/config.mk), and hold
+   repair takes other delay cells. The same operating points on
+   the new routed netlist sum to 3.4 nA at ss, 6.3 nA at tt and 43 nA at
+   ff_hot (by hand in plain ngspice, outside CI), and with ngspice's parameter
+   check on, the ss models of every cell type of the new netlist pass it.
+
+Race in the gate-level bench
+   With the kit's functional cell models at zero delay, registers behind the
+   clock tree's buffers took their new data in the same time step as their
+   clock. The cells switch 0.1 ns after their inputs (``UNIT_DELAY``), so the
+   clock tree no longer races, and an asynchronous clear has reached the
+   outputs when the bench looks 1 ns after it.
+
+The smooth clock at transistor level
+   The benches' clock is a smooth expression with 9 ns edges, and ngspice
+   steps across it with the bench's step limit (100 ns in standby, 200 ns in
+   supply). On the gate-level sequencer, whose registers and clock gate see
+   that clock, the supply bench's first run read 34 rising edges of cath in a
+   one-pulse record, and the standby bench read I(vddl) = 0.971 uA at ff_hot,
+   85 C, against 0.162 uA with the clock below (``signoff sim
+   signoff/dilstim.toml standby --corner ff_hot`` on a copy of the bench with
+   the smooth clock). A time step that lands inside an edge likely stands for
+   up to 100 ns of crossover current. The gate-level benches drive the clock
+   from benches/fixture_gate.sp, the same edges drawn as a PWL with eight
+   segments an edge, whose corners are breakpoints. A 12 us run of the standby
+   bench with 0.2 ns steps, to bound the error of the eight segments, did not
+   finish within its 30-minute time-out, so that error is not measured.
+
+Supply bench past its time-out
+   With the sequencer at transistor level, the supply bench's 528 us record
+   (one pulse with a 255-cycle gap, for a pulse average) did not finish
+   within its 30-minute time-out at tt. The same bench with a 4-cycle gap and
+   a 272 us record took 28 minutes, and ending the record after CATH (160 us),
+   which is all that the active_current row reads, 17.8 minutes, both runs
+   sharing the cores with two other simulations; both read 37.635 uA. The
+   pulse average is no longer a figure of the bench.
+
+Power gating of the sequencer not kept
+   A first gate-level standby run of a synthesised (not routed) sequencer read
+   0.95 uA from vddl at ff_hot, 85 C, with the smooth clock, and the kit's
+   Liberty at ff_100C_1v95 sums the routed netlist's 345 cells to 4.0 uW of
+   leakage, 2.0 uA at 1.95 V. Together with 0.18 uA from vddh at 5.0 V that
+   was over the 1 uA standby limit, so a switched rail for the sequencer was
+   drawn: two 20/0.15 hvt PMOS headers off while en is low, a clamp, a
+   40 by 40 um MIM decoupling capacitor, and isolation gates on vddl that hold
+   the outputs as in STANDBY. With it the standby bench read 1.38 nA from vddl
+   at ff_hot. With the stepped clock, the same bench with the rail left on
+   read 0.162 uA from vddl and 0.340 uA in all at 5.0 V, so the earlier
+   figure came from the smooth clock, and the 1 uA row holds without the
+   gating. The switched rail, with its droop of 0.165 V at a clock edge and a
+   rail-good path that every power-up must pass, was left out; the sequencer
+   runs on vddl.
 
 Simulation traps
 ----------------

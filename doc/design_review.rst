@@ -118,9 +118,12 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - Gating the clock with the en input makes the flow's report_checks from
        that input never end.
      - medium
-     - SKIP_REPORT_METRICS = 1, with slack from the flow script's own timing
-       runs.
-     - not built yet: the flow is on the pending list.
+     - SKIP_REPORT_METRICS = 1 in flow/config.mk, with slack from the flow
+       script's own timing runs at the slow and the fast corner with a 5 %
+       derate (flow/sta.tcl).
+     - flow bench (rows flow_violations, flow_setup_slack and
+       flow_hold_slack), whose run of the whole flow ends in about two
+       minutes.
    * - R13
      - code and tph were read again during a pulse. With tph changed from
        100 to 60 during CATH and code from 31 to 8 in the gap, the phases
@@ -136,11 +139,13 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        nothing from vddl. The synthesised sequencer is estimated at 0.36 uA
        at 85 C, and the analog part draws 0.15 to 0.19 uA at vddh 5.0 V.
      - medium
-     - Standby is judged at vddh 5.0 V as well. The gate-level sequencer
-       joins the standby and supply benches once the flow exists.
-     - row standby_5v (0.177 uA at ff_hot, schematic, without the logic);
-       the gate-level netlist in the standby and supply benches is not
-       built yet and stands in the pending list with the flow.
+     - Standby is judged at vddh 3.0 and 5.0 V with the flow's routed
+       netlist as kit cells at transistor level in the standby bench, and the
+       supply bench runs a synthesised build of the same RTL the same way.
+       The benches drive the gate-level sequencer's clock with breakpoints on
+       every edge (design notes, "The smooth clock at transistor level").
+     - rows standby_current and standby_5v on the gate-level standby bench
+       (at most 0.171 uA at 3.0 V and 0.337 uA at 5.0 V, both at ff_hot, 85 C, in the CI run of d6713c6); row active_current on the gate-level supply bench.
    * - R16
      - The DAC placement was point-symmetric only. Bit 4 carried second
        moments of y² +4 and xy -3 pitch², so a quadratic gradient moved the
@@ -227,11 +232,14 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        still passes DRC, LVS and every schematic row.
      - high
      - A configuration of kind analog judges the drawn core's mirror with
-       wire resistance. The channel's imbalance and DNL rows on the extracted
-       core are not done, because those benches took CI past its time (see
-       the design notes), and stand in the pending list.
+       wire resistance. The channel's benches, imbalance and DNL among them,
+       run with the drawn core extracted with capacitance
+       (``parasitics = "c"`` in signoff/dilstim.toml); with wire resistance
+       they took CI past its time (see the design notes).
      - signoff/core.toml: DRC in Magic and KLayout, LVS, and row core_mirror
-       on the core extracted with wire resistance, 20 samples at each corner.
+       on the core extracted with wire resistance, 20 samples at each corner;
+       rows imbalance and dnl in signoff/dilstim.toml on the core extracted
+       with capacitance.
    * - S4
      - start was neither edge nor level, with no minimum width. A level
        reading gives a second pulse for a long strobe, and plain sampling
@@ -242,3 +250,38 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        each.
      - sequencer bench: a strobe held for 50 cycles gives one pulse, and a
        2-cycle strobe is caught.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ that ``signoff run`` applies
+to a copy of the project; the row named must then fail. Figures with the
+fault are from the faults stage of the clean-clone CI run of commit d6713c6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Patch
+     - Slip
+     - Caught by, figure with the fault
+   * - sink_compensation_decimal
+     - booster compensation capacitor 2.5 um a side in place of 25 um
+     - booster_pm, 22.3 deg at ff_hot (16 of 24 runs under 55 deg)
+   * - detector_ramp_capacitor
+     - the vddl detector's ramp capacitor left out
+     - powerup_stray, 71 to 173 pC over the corners
+   * - bias_reference_length
+     - the bias reference unit 3 um long where the DAC units are 3.6 um
+     - function_typical, 26.18 nC at tt; it also moves the model's unit
+       current (model.i_unit_ua) from 10.063 to 8.448 uA at tt, while the
+       model still agrees with the transistors within 0.019 % (``signoff
+       sim signoff/dilstim.toml model --corner tt`` on a copy of d6713c6
+       with the patch applied, outside CI)
+   * - seq_short_wake
+     - WAKE cut to 16 cycles
+     - sequencer_bench, 992 failed checks
+   * - layout_exchanged_units (core.toml)
+     - one input and one output unit of the mirror exchanged in the layout
+       script
+     - the gradient step's core case in tests/test_gradient.py, the test fails with "mirror error under the gradient"

@@ -26,16 +26,18 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst), the sizing is argued in
 ## Results
 
 The channel's figures come from `signoff run signoff/dilstim.toml`, and the drawn core's from
-`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit cccd6fa (1906 s on
-8 cores: dilstim.toml 1709 s, core.toml 124 s). The tool leaves each whole table in
+`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit d6713c6 (1825 s on
+8 cores: dilstim.toml 1624 s, core.toml 64 s). The tool leaves each whole table in
 `build/signoff/NAME/spec/table.md`. Channel benches run at vddh 3.0 V and code 31 unless
 stated, at tt, ss_cold, ff_hot and fs_cold. "Extracted (c)" marks a figure of the whole
 channel with the drawn core (DAC array and PMOS mirror) extracted from its layout with
 capacitance, and the other blocks (bias, sink, bridge, kit buffers) as schematics with
 junction areas and estimated wire loads; signoff's table calls these "met on the
 schematic" because those other blocks have no layout. "Extracted (rc)" marks the core alone
-extracted with wire resistance and capacitance. The real-number model is not built, so no
-figure comes from a model. A mismatch figure is the mean plus or minus three sigma of 20
+extracted with wire resistance and capacitance. In the standby and supply benches the
+sequencer is the kit's cells at transistor level (the flow's routed netlist in standby, a
+synthesised build in supply). "Model" marks a figure of the real-number model, "RTL" and
+"routed netlist" the sequencer's logic simulations. A mismatch figure is the mean plus or minus three sigma of 20
 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Corner | Source |
@@ -51,8 +53,8 @@ fixed-seed samples at each corner.
 | Settling after each phase edge (settling, settling_code1) | 2 us | 0.071 us, 0.143 us at code 1 | fs_cold, ff_hot 5.0 V | extracted (c) |
 | Compliance, 0.7 V from either rail (compliance) | 1 % | 0.052 % | ff_hot, 5.0 V | extracted (c) |
 | Booster phase margin (booster_pm) | 55 deg | 69.6 deg | ff_hot | extracted (c) |
-| Active supply, 5.0 V (active_current) | 120 uA | 36.9 uA | tt | extracted (c) |
-| Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.014 uA; 0.192 uA at 5.0 V | fs_cold | extracted (c) |
+| Active supply, 5.0 V (active_current) | 120 uA | 37.6 uA | tt | extracted (c), synthesised sequencer at transistor level |
+| Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.171 uA; 0.337 uA at 5.0 V | ff_hot | extracted (c), routed sequencer at transistor level |
 | First pulse after power-up (startup) | 1 % | 0.019 % | ff_hot | extracted (c) |
 | Stray charge at power-up (startup_stray) | 10 pC | 2.27 pC | fs_cold | extracted (c) |
 | The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.019 %, 2.27 pC | ff_hot, fs_cold | extracted (c) |
@@ -61,17 +63,28 @@ fixed-seed samples at each corner.
 | Charge after vddl collapses in CATH (collapse_charge) | 1000 pC | 690 pC | ss_cold | extracted (c) |
 | Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.04 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
 | Detector trip above the shifters' limit, 3 sigma (trip_margin) | at least 50 mV | 104 mV | fs_cold, 3.0 V | schematic, mismatch |
-| Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch (trip bench; now the detector bench) |
+| Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch |
 | Level shifters not flipping, skew (bridge_flip, bridge_skew) | 0, 25 ns | 0, 1.88 ns | ss_cold | schematic |
 | Mirror ratio at vddh - 0.7 V and mid-rail (mirror_ratio) | within 0.05 % | -0.024 % | ss_cold | extracted (c) |
 | Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.2 nC, missed | ff_hot | extracted (c), listed miss |
-| Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL |
+| Sequencer bench and reset test (sequencer_bench, sequencer_reset) | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL and routed netlist |
+| Routed sequencer: violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns | 0; 499.06 ns; 0.122 ns | ss_n40C_1v60, ff_100C_1v95 | routed netlist |
+| Model against transistors, worse phase's charge (model_agreement) | 1 % | 0.027 % | fs_cold | model against extracted (c) |
 
 Outside CI, on the channel with the extracted core (c): `make edge-mismatch` read -1.30 to
 +1.47 % imbalance at code 1 and -1.06 to +1.23 % at code 4 (ss_cold, 20 samples), and `make
 brownout-sweep` read at most 2.02 pC and 0.0145 mV over vddl held at 1.0 to 1.4 V (ss_cold and
 fs_cold, 3.0 and 5.0 V); doc/design_review.rst records both (commit 7662b62). `make crossings` ran the blocks'
-shortest benches at the other crossings on the schematics (doc/crossings.rst).
+shortest benches at the other crossings on the schematics (doc/crossings.rst). The model's
+records, also outside CI, are model figures: `make model-codes` on the parameters of the CI run
+of d6713c6 put the worst imbalance over every code and corner at +0.546 % (code 1, ss_cold)
+with the mirror 3 sigma (0.54 %) low, and `make model-train` on the same commit left at most
+7.4e-40 uV on Cdl before each of 1,000 pulses at 100 Hz (doc/datasheet.rst).
+
+![pulse](doc/plot_pulse.png)
+
+The pulse into the bench load at tt, extracted (c), and the model with the parameters that
+the model bench measured at tt (`make datasheet-plots` on the CI run of d6713c6).
 
 The drawn core:
 
@@ -80,14 +93,13 @@ The drawn core:
 It is 160.6 by 527.7 um, drawn by `layout/dilstim_core.tcl` from the kit's device generators
 (`make layout`); the plot comes from `layout/plot_layout.py` (`make layout-plot`).
 
-Not met or not built, and printed by CI from `signoff/pending`: the real-number model and its
-agreement row, the sequencer's OpenROAD flow, the gate-level sequencer in the standby and
-supply benches, the planted fault in a circuit figure of the model, and the clock-stop case,
-which is a listed miss until an on-time limit exists. The core's gradient rows stand open
-because the sign-off command cannot apply a per-device gradient to its flat netlist; the same
-case runs as a project test. Four planted faults are caught: the booster's compensation, the
-vddl detector's ramp capacitor, the sequencer's WAKE, and one input and one output unit of
-the mirror exchanged in the layout script.
+Not met, and printed by CI from `signoff/pending`: the clock-stop case, which is a listed miss
+until an on-time limit exists, and the booster's small-step overshoot (a project check). The
+core's gradient rows stand open because the sign-off command cannot apply a per-device gradient
+to its flat netlist; the same case runs as a project test. Five planted faults are caught:
+the booster's compensation, the vddl detector's ramp capacitor, the bias reference's length
+(which also moves the model's unit current), the sequencer's WAKE, and one input and one
+output unit of the mirror exchanged in the layout script. The faults stage of the same CI run read 22.3 deg, 173 pC, 26.18 nC, 992 failed checks and a failing gradient test (doc/design_review.rst).
 
 ## Use
 
@@ -96,13 +108,15 @@ Two commands do everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for d_cosim and runs the pulse bench at tt, printing the charges (qc_nc, qa_nc) and the imbalance (imb_pct) |
-| `make check` | CI's checks: the sequencer benches in Icarus and Verilator, the drawn core (`make layout`), the project's own tests (pytest), and `signoff run` on each configuration in `signoff/`, with each configuration's elapsed time |
+| `make check` | CI's checks: the sequencer's OpenROAD flow (`make flow`), the sequencer benches around the model in Icarus and Verilator and on the routed netlist in Icarus (`make seq-test`), the routed netlist as SPICE (`make gate`), the drawn core (`make layout`), the project's own tests (pytest), and `signoff run` on each configuration in `signoff/`, with each configuration's elapsed time |
 
 `.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE d_cosim and its Icarus
-shim, Icarus Verilog, Verilator, Magic and Tcl (tclsh), Python 3 with pytest, and `signoff`, the project's sign-off
-command, with the SKY130 kit under `$PDK_ROOT`. A configuration is signed off only when the
+shim, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, Magic and Tcl (tclsh), Python 3 with pytest, and `signoff`, the
+project's sign-off command, with the SKY130 kit under `$PDK_ROOT`. The datasheet's plots
+(`make datasheet-plots`, outside CI) install matplotlib in a virtual environment under build/. A configuration is signed off only when the
 last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -110,10 +124,12 @@ failed stands in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: dilstim_bias, dilstim_dac (typed out by scripts/gen_dac.py), dilstim_mirror, dilstim_core, dilstim_sink, dilstim_bridge (typed out by scripts/gen_bridge.py), and the levels dilstim_analog and dilstim |
+| circuits/ | one SPICE subcircuit a block: dilstim_bias, dilstim_dac (typed out by scripts/gen_dac.py), dilstim_mirror, dilstim_core, dilstim_sink, dilstim_bridge (typed out by scripts/gen_bridge.py), and the levels dilstim_analog, dilstim (sequencer co-simulated) and dilstim_gl (sequencer as kit cells, typed out of the flow's netlist into build/gate by scripts/gen_seq_spice.py) |
 | rtl/ | the sequencer dilstim_seq, its clock gate and its d_cosim wrapper |
+| model/ | the real-number model dilstim_model with its Randles load, its pulse and train benches, the typical parameters, and records.py for the records outside CI |
+| flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and the flow bench |
 | benches/ | ngspice decks, one a bench, their fixtures, and measure.py, which reads what the decks write |
 | layout/ | the drawn core's Magic script, its plot script, and the gradient step |
 | signoff/ | the configurations of the channel and of the drawn core, the locked limits and the pending list |
-| runs/ | configurations of the runs outside CI: crossings, brown-out sweep, edge mismatch |
+| runs/ | configurations of the runs outside CI: crossings, brown-out sweep, edge mismatch, the datasheet's output curves, the model records |
 | tests/ | the sequencer testbenches, the tests of the measurements, planted faults (faults/) and test inputs (cases/) |
