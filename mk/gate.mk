@@ -6,8 +6,6 @@ SEQ_PORTS := clk en start vddl_ok code tph tgap tsh bit_on cath anin anout shrt
 
 gate: $(GATE_WORK)/dilstim_seq.sp $(GATE_WORK)/dilstim_seq_wake32.sp
 
-signoff: gate
-
 # the product sequencer: the flow's routed netlist
 $(GATE_WORK)/dilstim_seq.sp: build/flow/dilstim_seq.v scripts/gen_seq_spice.py
 	$(PYTHON) scripts/gen_seq_spice.py $< $@ --ports "$(SEQ_PORTS)"

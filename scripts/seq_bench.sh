@@ -13,18 +13,8 @@ model=(model/dilstim_model.sv model/dilstim_randles.sv)
 bench=tests/seq/dilstim_seq_tb.sv
 reset_bench=tests/seq/dilstim_seq_reset_tb.sv
 
-die() {
-  echo "seq_bench: $*" >&2
-  exit 1
-}
-
-# value of the one line "name = N" in a log
-figure() {
-  local name=$1 log=$2 lines
-  lines=$(grep -E "^$name = [0-9]+$" "$log")
-  [ "$(printf '%s\n' "$lines" | grep -c .)" -eq 1 ] || die "no single '$name' line in $log"
-  printf '%s\n' "${lines##* }"
-}
+tool=seq_bench
+source scripts/seq_common.sh
 
 # icarus
 iverilog -g2012 -s dilstim_seq_tb -o "$work/seq_tb.vvp" "${rtl[@]}" "${model[@]}" "$bench" || die "iverilog failed"

@@ -11,18 +11,8 @@ bench=tests/seq/dilstim_seq_tb.sv
 reset_bench=tests/seq/dilstim_seq_reset_tb.sv
 mkdir -p "$work"
 
-die() {
-  echo "seq_gate: $*" >&2
-  exit 1
-}
-
-# value of the one line "name = N" in a log
-figure() {
-  local name=$1 log=$2 lines
-  lines=$(grep -E "^$name = [0-9]+$" "$log")
-  [ "$(printf '%s\n' "$lines" | grep -c .)" -eq 1 ] || die "no single '$name' line in $log"
-  printf '%s\n' "${lines##* }"
-}
+tool=seq_gate
+source scripts/seq_common.sh
 
 [ -s "$netlist" ] || die "no netlist at $netlist (make flow builds it)"
 grep -q '^module dilstim_seq ' "$netlist" || die "$netlist holds no module dilstim_seq"
