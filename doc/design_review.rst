@@ -285,3 +285,10 @@ fault are from the faults stage of the clean-clone CI run of commit d6713c6.
      - one input and one output unit of the mirror exchanged in the layout
        script
      - the gradient step's core case in tests/test_gradient.py, the test fails with "mirror error under the gradient"
+
+The model_agreement row was run once outside CI against a slip in the model
+itself: model/dilstim_model.sv summing i_bit[k] for k below 4 only, so bit 4
+never counts. ``signoff sim signoff/dilstim.toml model --corner tt`` on a copy
+of 3792c83 with that edit read 15.095 nC from the model against 31.188 nC from
+the transistors, err_pct 51.6 % against the 1 % limit, so the row fails. The
+charges are taken over the model's own phases, which the slip does not move.
