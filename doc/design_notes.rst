@@ -433,6 +433,13 @@ Supply bench past its time-out
    sharing the cores with two other simulations; both read 37.635 uA. The
    pulse average is no longer a figure of the bench.
 
+Output curve as a DC sweep
+   The datasheet's output curve was first a DC sweep of the electrode
+   voltage, whose operating point failed to converge. benches/output.sp
+   reaches each phase state from the opposite one as the compliance bench
+   does and ramps the electrode slowly in a transient instead (28 mV/us at
+   3.0 V, where the output capacitance adds a few nA at most).
+
 Power gating of the sequencer not kept
    A first gate-level standby run of a synthesised (not routed) sequencer read
    0.95 uA from vddl at ff_hot, 85 C, with the smooth clock, and the kit's
