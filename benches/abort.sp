@@ -5,6 +5,8 @@ abort: en low for 2 us at the end of CATH, then a second pulse after WAKE
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
+.include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
 .include circuits/dilstim_seq.sp

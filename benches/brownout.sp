@@ -5,6 +5,8 @@ brownout: vddl sags to vhold 50 us into CATH and stays there
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
+.include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
 .include benches/seq_wake32.sp
@@ -18,6 +20,8 @@ vddh vddh 0 {vdd}
 vddl vddl 0 pwl(0 {vddl} 103u {vddl} 108u {vhold})
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
+* the channel's ret lead carries the short's current, which returns charge already delivered
+vshort ret_pin ret 0
 xload elec load_ret randles
 xop_short elec ret 0 op_short
 vmeter load_ret ret 0
@@ -37,7 +41,7 @@ vmark mark 0 pwl(0 0 149.251u 0 150.251u 1 151.251u 0 152.251u 1 153.251u 0
 + 161.251u 0 162.251u 1)
 rmark mark 0 1meg
 
-xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
+xch iref elec ret_pin clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
 
 * KLU: a pulse run at tt took 22 % less time than with the default sparse solver
@@ -45,18 +49,18 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeter) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.shrt) v(xch.xdut.vddl_ok)
+save i(vmeter) i(vshort) v(elec) v(ret) v(vddl) v(xch.xdut.cath) v(xch.xdut.vddl_ok)
 * the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
 * from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
 * what each figure moved
 set xtrtol=3
 tran 50n 1158u 38u 200n
 let i_load = i(vmeter)
+let i_short = i(vshort)
 let elec_ret = v(elec) - v(ret)
 let vddl = v(vddl)
 let cath = v(xch.xdut.cath)
-let shrt = v(xch.xdut.shrt)
 let vddl_ok = v(xch.xdut.vddl_ok)
-wrdata brownout.dat i_load elec_ret vddl cath shrt vddl_ok
+wrdata brownout.dat i_load i_short elec_ret vddl cath vddl_ok
 .endc
 .end

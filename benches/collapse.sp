@@ -5,6 +5,8 @@ collapse: vddl falls to zero 50 us into CATH and stays down
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
+.include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
 .include benches/seq_wake32.sp
@@ -16,6 +18,8 @@ vddh vddh 0 {vdd}
 vddl vddl 0 pwl(0 {vddl} 103u {vddl} 108u 0)
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
+* the channel's ret lead carries the short's current, which returns charge already delivered
+vshort ret_pin ret 0
 xload elec load_ret randles
 xop_short elec ret 0 op_short
 vmeter load_ret ret 0
@@ -29,7 +33,7 @@ vstart start_src 0 pwl(0 0 48.37u 0 48.375u {vddl} 51.37u {vddl} 51.375u 0)
 rstart start_src start 200
 cstart start 0 100f
 
-xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
+xch iref elec ret_pin clk en start vddh vddl 0 channel code={code} tph={tph} tgap={tgap} tsh={tsh}
 
 
 * KLU: a pulse run at tt took 22 % less time than with the default sparse solver
@@ -37,13 +41,14 @@ xch iref elec ret clk en start vddh vddl 0 channel code={code} tph={tph} tgap={t
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeter) v(elec) v(ret) v(vddl)
+save i(vmeter) i(vshort) v(elec) v(ret) v(vddl)
 * trtol stays at the 1 that ngspice sets for XSPICE A devices: the late charge is read from
 * the step at which the pin bridges see the detector, and 3 moved it by 41 pC at tt
 tran 50n 1158u 38u 200n
 let i_load = i(vmeter)
+let i_short = i(vshort)
 let elec_ret = v(elec) - v(ret)
 let vddl = v(vddl)
-wrdata collapse.dat i_load elec_ret vddl
+wrdata collapse.dat i_load i_short elec_ret vddl
 .endc
 .end

@@ -7,6 +7,7 @@ core: pmos mirror of the core at full scale, fed by the dac through the sink, po
 
 * the mirror has a supply of its own, so its input side's current is the total less pout's
 vddh vddh 0 {vdd}
+vddl vddl 0 {vddl}
 vcore vddh_core 0 {vdd}
 
 * reference: 10 uA from its own 5 V supply through 100 Mohm, 2 pF pin
@@ -24,7 +25,7 @@ rb2 vddh b2 1k
 rb3 vddh b3 1k
 rb4 vddh b4 1k
 
-xbias iref vbn vcp vsref vbp en_h en_hb vddh 0 dilstim_bias
+xbias iref vbn vcp vsref vbp en_h en_hb vddh vddl 0 dilstim_bias
 xsink vsum pin vsref vbp ota ota en_h en_hb vddh 0 dilstim_sink
 xcore vsum vbn b0 b1 b2 b3 b4 pin pout vcp vddh_core 0 dilstim_core
 

@@ -33,8 +33,8 @@ xbufo in 0 0 vddl vddl anout sky130_fd_sc_hd__buf_2
 xbufs in 0 0 vddl vddl shrt sky130_fd_sc_hd__buf_2
 xbufe in 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
-xdut bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en b0_h b1_h b2_h b3_h b4_h en_h en_hb
-+ vddl_ok nsink pin pout elec ret vddh vddl 0 dilstim_bridge
+xdut bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vddh vddh b0_h b1_h b2_h b3_h b4_h
++ en_h en_hb vddl_ok nsink pin pout elec ret vddh vddl 0 dilstim_bridge
 
 * loads as in the bridge bench
 cb0 b0_h 0 0.16p

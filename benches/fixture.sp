@@ -61,9 +61,12 @@ xdut iref elec ret clk en start code0 code1 code2 code3 code4
 
 * 1 MHz vddl-level clock with 9 ns edges through 200 ohm into a 100 fF pin, running from
 * begin to stop. the edges come from a smooth expression because a pulse source sets four
-* breakpoints a cycle, which tripled the run time of the long benches
-.subckt clock_source clk vss begin=0 stop=1
-bsrc src vss v = {vddl}*0.5*(1 + tanh(40*sin(6.283185307e6*(time - 0.25e-6))))*u(time - {begin})*u({stop} - time)
+* breakpoints a cycle, which tripled the run time of the long benches. The rising edges stay
+* at 0.25 us past each microsecond whatever the duty; the falling ones follow it
+.subckt clock_source clk vss begin=0 stop=1 duty=0.5
+.param level = {cos(3.141592654*duty)}
+.param lead = {asin(level)/6.283185307e6}
+bsrc src vss v = {vddl}*0.5*(1 + tanh(40*(sin(6.283185307e6*(time - 0.25e-6 + {lead})) - {level})))*u(time - {begin})*u({stop} - time)
 rsrc src clk 200
 cpin clk vss 100f
 .ends clock_source

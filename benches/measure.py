@@ -177,6 +177,11 @@ def pulse(directory):
     time, current, cath, anin, anout, vddl = read_table(
         os.path.join(directory, "pulse.dat"), ["time", "i_load", "cath", "anin", "anout", "vddl"])
     check_time(time)
+    return pulse_figures(time, current, cath, anin, anout, vddl)
+
+
+def pulse_figures(time, current, cath, anin, anout, vddl):
+    """The figures of pulse() from its waveforms."""
     threshold = 0.5 * max(vddl)
     cath_rise, cath_fall, anout_rise, anout_fall = phase_windows(time, cath, anout, threshold)
     pre = [t for t in edges(time, anin, threshold, True) if cath_fall <= t <= anout_rise]
@@ -354,35 +359,50 @@ def abort(directory):
 
 
 def collapse(directory):
-    """Cathodic charge once vddl has fallen below 1.2 V, and the residual 1 ms later.
+    """Cathodic charge from the channel's sources once vddl is below 1.2 V, and the residual 1 ms later.
 
-    Only current of the cathodic sign counts: the short's return of the charge
-    delivered before the collapse flows the other way and is wanted.
+    The sources' current is the electrode current (i_load, out of elec) plus the
+    current out of the channel's ret pin (i_short), so the short's return of the
+    charge delivered before the collapse cancels; only the cathodic sign counts.
     """
-    time, current, vdiff, vddl = read_table(
-        os.path.join(directory, "collapse.dat"), ["time", "i_load", "elec_ret", "vddl"])
+    time, current, short, vdiff, vddl = read_table(
+        os.path.join(directory, "collapse.dat"), ["time", "i_load", "i_short", "elec_ret", "vddl"])
     check_time(time)
     trip = edges(time, vddl, 1.2, False)
     if len(trip) != 1:
         raise MeasureError(f"vddl falls through 1.2 V {len(trip)} times, expected once")
     if trip[0] + 1e-3 > time[-1]:
         raise MeasureError("the record ends before 1 ms after the collapse")
+    sources = sources_current(current, short)
     return [
-        ("late_pc", -integrate(time, current, trip[0], time[-1], lambda v: min(v, 0.0)) * 1e12),
+        ("late_pc", -integrate(time, sources, trip[0], time[-1], lambda v: min(v, 0.0)) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, trip[0] + 1e-3)) * 1e3),
     ]
 
 
 def clockstop(directory):
-    """Charge through the electrode after the clock stopped."""
-    time, current, clk, vddl = read_table(
-        os.path.join(directory, "clockstop.dat"), ["time", "i_load", "clk", "vddl"])
+    """Charge from the channel's own sources after the clock's last edge.
+
+    The sources' current is the electrode current (i_load, out of elec) plus the
+    current out of the channel's ret pin (i_short), which carries the short's
+    return of charge delivered before the stop; their sum is counted by magnitude
+    from the last clock edge, of either direction, to the end of the record.
+    """
+    time, current, short, clk, vddl = read_table(
+        os.path.join(directory, "clockstop.dat"), ["time", "i_load", "i_short", "clk", "vddl"])
     check_time(time)
     threshold = 0.5 * max(vddl)
     last = max(edges(time, clk, threshold, True) + edges(time, clk, threshold, False), default=None)
     if last is None:
         raise MeasureError("the clock never ran")
-    return [("after_stop_nc", integrate_abs(time, current, last, time[-1]) * 1e9)]
+    if last >= time[-1]:
+        raise MeasureError("the record ends at the clock's last edge")
+    sources = sources_current(current, short)
+    return [
+        ("after_stop_nc", integrate_abs(time, sources, last, time[-1]) * 1e9),
+        ("returned_nc", integrate_abs(time, short, last, time[-1]) * 1e9),
+        ("last_edge_us", last * 1e6),
+    ]
 
 
 def supply(directory):
@@ -529,21 +549,22 @@ def logic_edges(time, signal, vddl, rising):
 
 
 def brownout(directory):
-    """Cathodic charge after the logic ends the cathodic phase, with vddl sagged and held.
+    """Cathodic charge from the channel's sources after the logic ends the cathodic phase.
 
     The logic ends the phase by its count or, once the vddl detector trips, by the
     clear that vddl_ok brings; either way the phase ends at the one falling edge of
-    the sequencer's cath, judged at half of vddl as it then is. Current of the
-    cathodic sign counts from that edge until the logic next closes the short (the
-    first rise of its shrt after the phase began), or to the end of the record if it
-    never does: the short's return of a pulse's residue, of either sign, is wanted.
-    The residual is read 1 ms after the phase's end. returned_nc is the charge of the
-    anodic sign after the phase (the anodic phase, or the short's return), and
-    tripped is 1 where vddl_ok fell.
+    the sequencer's cath, judged at half of vddl as it then is. The sources' current
+    is the electrode current (i_load) plus the current out of the channel's ret pin
+    (i_short), so the short's return of charge already delivered cancels, and its
+    cathodic part counts from the phase's end to the end of the record: a switch left
+    on behind the closed short sinks through the short and is counted. The residual
+    is read 1 ms after the phase's end. returned_nc is the charge of the anodic sign
+    through the electrode after the phase (the anodic phase, or the short's return),
+    and tripped is 1 where vddl_ok fell.
     """
-    time, current, vdiff, vddl, cath, shrt, ok = read_table(
+    time, current, short, vdiff, vddl, cath, ok = read_table(
         os.path.join(directory, "brownout.dat"),
-        ["time", "i_load", "elec_ret", "vddl", "cath", "shrt", "vddl_ok"])
+        ["time", "i_load", "i_short", "elec_ret", "vddl", "cath", "vddl_ok"])
     check_time(time)
     rises = logic_edges(time, cath, vddl, True)
     falls = logic_edges(time, cath, vddl, False)
@@ -552,14 +573,12 @@ def brownout(directory):
     end = falls[0]
     if end + 1e-3 > time[-1]:
         raise MeasureError("the record ends before 1 ms after the cathodic phase")
-    shorts = [t for t in logic_edges(time, shrt, vddl, True) if t > rises[0]]
-    stop = max(end, shorts[0]) if shorts else time[-1]
+    sources = sources_current(current, short)
     tripped = 1.0 if logic_edges(time, ok, vddl, False) else 0.0
     return [
-        ("late_pc", max(0.0, -integrate(time, current, end, stop, lambda v: min(v, 0.0)) * 1e12)),
+        ("late_pc", -integrate(time, sources, end, time[-1], lambda v: min(v, 0.0)) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, end + 1e-3)) * 1e3),
         ("returned_nc", integrate(time, current, end, time[-1], lambda v: max(v, 0.0)) * 1e9),
-        ("late_window_us", (stop - end) * 1e6),
         ("cath_us", (end - rises[0]) * 1e6),
         ("tripped", tripped),
         ("vhold_v", vddl[-1]),
@@ -567,6 +586,101 @@ def brownout(directory):
 
 
 BENCHES.update({"trip": trip, "detector": detector, "brownout": brownout, "powerup": powerup})
+
+
+def sources_current(current, short):
+    """Current from the channel's own sources: out of elec plus out of the ret pin."""
+    return [a + b for a, b in zip(current, short)]
+
+
+def clockpause(directory):
+    """Cathodic charge after the clock pauses in CATH, and the pulse after it.
+
+    The pause is the one gap of more than 2 us between clock edges. The sources'
+    cathodic charge counts from the last edge before it to the second start, a
+    bench edge; the pulse figures are those of the pulse that follows that start.
+    """
+    time, current, short, clk, start, vddl, cath, anin, anout = read_table(
+        os.path.join(directory, "clockpause.dat"),
+        ["time", "i_load", "i_short", "clk", "start", "vddl", "cath", "anin", "anout"])
+    check_time(time)
+    threshold = 0.5 * max(vddl)
+    clock = sorted(edges(time, clk, threshold, True) + edges(time, clk, threshold, False))
+    gaps = [(a, b) for a, b in zip(clock, clock[1:]) if b - a > 2e-6]
+    if len(gaps) != 1:
+        raise MeasureError(f"{len(gaps)} pauses of the clock, expected 1")
+    stop, resume = gaps[0]
+    starts = edges(time, start, threshold, True)
+    if len(starts) != 2 or not starts[0] < stop < resume < starts[1]:
+        raise MeasureError("expected a start before the pause and one after it")
+    sources = sources_current(current, short)
+    late = -integrate(time, sources, stop, starts[1], lambda v: min(v, 0.0))
+    keep = [k for k, t in enumerate(time) if t >= starts[1]]
+    if len(keep) < 2:
+        raise MeasureError("no record after the second start")
+    second = [[column[k] for k in keep] for column in (time, current, cath, anin, anout, vddl)]
+    return [("late_nc", late * 1e9), ("pause_us", (resume - stop) * 1e6)] + pulse_figures(*second)
+
+
+def supply_event(vddh):
+    """The vddh source's fall and return: last point at its full level before the fall,
+    and first point back at it after the fall."""
+    top = max(vddh)
+    full = [v >= 0.99 * top for v in vddh]
+    falls = [k for k in range(1, len(full)) if full[k - 1] and not full[k]]
+    returns = [k for k in range(1, len(full)) if not full[k - 1] and full[k]]
+    return top, falls, returns
+
+
+def vddh_late(directory):
+    """Charge through the electrode when vddh and ret arrive after vddl, en, the clock
+    and a start, and the residual 1 ms after vddh has arrived.
+
+    The whole record counts, by magnitude: nothing was delivered before, so no return
+    is wanted. sources_pc counts the channel's own sources (i_load plus the ret pin's
+    current) the same way.
+    """
+    time, current, short, vdiff, vddh = read_table(
+        os.path.join(directory, "vddh_late.dat"), ["time", "i_load", "i_short", "elec_ret", "vddh"])
+    check_time(time)
+    top, falls, returns = supply_event(vddh)
+    if top <= 0 or len(returns) != 1 or falls:
+        raise MeasureError("vddh must rise once to its level and stay there")
+    arrived = time[returns[0]]
+    if arrived + 1e-3 > time[-1]:
+        raise MeasureError("the record ends before 1 ms after vddh arrived")
+    return [
+        ("stray_pc", integrate_abs(time, current, time[0], time[-1]) * 1e12),
+        ("sources_pc", integrate_abs(time, sources_current(current, short), time[0], time[-1]) * 1e12),
+        ("resid_mv", abs(interpolate(time, vdiff, arrived + 1e-3)) * 1e3),
+    ]
+
+
+def vddh_dropout(directory):
+    """Charge of the channel's sources when vddh falls out in CATH and comes back.
+
+    cut_pc is the sources' cathodic charge from the fall's start to the end of the
+    record; stray_pc their charge of either sign once vddh is back, which must be
+    none; the residual is read 1 ms after vddh is back.
+    """
+    time, current, short, vdiff, vddh = read_table(
+        os.path.join(directory, "vddh_dropout.dat"), ["time", "i_load", "i_short", "elec_ret", "vddh"])
+    check_time(time)
+    top, falls, returns = supply_event(vddh)
+    if len(falls) != 1 or len(returns) != 1 or not falls[0] < returns[0]:
+        raise MeasureError("vddh must fall out once and come back once")
+    fall, back = time[falls[0] - 1], time[returns[0]]
+    if back + 1e-3 > time[-1]:
+        raise MeasureError("the record ends before 1 ms after vddh came back")
+    sources = sources_current(current, short)
+    return [
+        ("cut_pc", -integrate(time, sources, fall, time[-1], lambda v: min(v, 0.0)) * 1e12),
+        ("stray_pc", integrate_abs(time, sources, back, time[-1]) * 1e12),
+        ("resid_mv", abs(interpolate(time, vdiff, back + 1e-3)) * 1e3),
+    ]
+
+
+BENCHES.update({"clockpause": clockpause, "vddh_late": vddh_late, "vddh_dropout": vddh_dropout})
 
 
 def main(argv=None):

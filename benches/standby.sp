@@ -5,6 +5,8 @@ standby: en low with the clock running, supply current and the reference pin
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
+.include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim_gl.sp
 * the product sequencer, typed out of the flow's routed netlist by make gate

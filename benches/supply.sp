@@ -5,6 +5,8 @@ supply: enabled supply current in IDLE and in CATH, with the gate-level sequence
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
+.include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim_gl.sp
 * a bench build of the sequencer with a 32-cycle WAKE, synthesised from the product RTL by

@@ -1,5 +1,5 @@
 * dilstim_bias
-.subckt dilstim_bias iref vbn vcp vsref vbp en_h en_hb vddh vss
+.subckt dilstim_bias iref vbn vcp vsref vbp en_h en_hb vddh vddl vss
 
 * reference unit under a cascode
 * this branch has no vddh device, so iref keeps flowing into vss in standby. The switch
@@ -49,8 +49,19 @@ xsb_vcp vcp en_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xsb_vbp vbp en_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb_vcn vcn en_hb iref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* without vddh
+* every vddh-domain gate is at 0 then, the reference switch's and en_hb too, so the branch
+* above is open. vcn cannot be pulled up instead, because the vcn generator's PMOS drains
+* clamp it to a diode drop above the 0 V n-well. vddh_gone, on vddl, shunts iref to vss,
+* so the pin stays near 0 V whatever the source's compliance. Its P is off once vddh
+* passes vddl + |VT|, so it draws nothing with vddh up
+xgone_n vddh_gone vddh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgone_p vddh_gone vddh vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgone_clamp iref vddh_gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * estimated wire loads
 cw_vcn vcn vss 10f
+cw_vddh_gone vddh_gone vss 5f
 cw_ref_top ref_top vss 5f
 cw_ref_drain ref_drain vss 5f
 cw_rep_drain rep_drain vss 5f

@@ -9,8 +9,8 @@ OUTPUT = Path(__file__).resolve().parent.parent / "circuits" / "dilstim_bridge.s
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-PORTS = ("bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en b0_h b1_h b2_h b3_h b4_h\n"
-         "+ en_h en_hb vddl_ok nsink pin pout elec ret vddh vddl vss")
+PORTS = ("bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vh_ok_h clk_ok_h b0_h b1_h b2_h\n"
+         "+ b3_h b4_h en_h en_hb vddl_ok nsink pin pout elec ret vddh vddl vss")
 
 # shifters: name, input pin, state forced while vddl is low, true output,
 # complement output (or None), final inverter strength of each, and the load
@@ -63,9 +63,9 @@ def shifter(name, pin, forced, true_out, comp_out, strength, comp_strength, load
     lines += device(f"{name}_p1", x, y, "vddh", "vddh", PFET, *LATCH_P)
     lines += device(f"{name}_p2", y, x, "vddh", "vddh", PFET, *LATCH_P)
     if forced == "low":
-        lines += device(f"{name}_force", y, "off_h", "vss", "vss", NFET, 1, 0.5)
+        lines += device(f"{name}_force", y, "force_h", "vss", "vss", NFET, 1, 0.5)
     else:
-        lines += device(f"{name}_force", y, "off_hb", "vddh", "vddh", PFET, 2, 0.5)
+        lines += device(f"{name}_force", y, "ready_h", "vddh", "vddh", PFET, 2, 0.5)
     lines += inverter(f"{name}_buf1", yb, y, "vddh", 1)
     lines += inverter(f"{name}_buf2", true_out, yb, "vddh", strength)
     if comp_out:
@@ -100,12 +100,33 @@ def detector():
     lines += device("det_inv1_p", "det_b", "det", "vddh", "vddh", PFET, 0.42, 2)
     lines += inverter("det_inv2", "off_h", "det_b", "vddh", 1)
     lines += inverter("det_inv3", "off_hb", "off_h", "vddh", 1)
-    lines.append("* vddl_ok on vddl, low while the detector holds the shifters")
-    lines += device("ok_n", "vddl_ok", "off_h", "vss", "vss", NFET, 1, 0.5)
-    lines += device("ok_p", "vddl_ok", "off_h", "vddl", "vddl", PFET, 2, 0.5)
     for net in ("det", "det_b"):
         lines.append(f"cw_{net} {net} vss 2f")
     for net in ("off_h", "off_hb"):
+        lines.append(f"cw_{net} {net} vss 20f")
+    return lines
+
+
+def ready():
+    lines = ["* ready_h: vddl, vddh and the clock all good"]
+    lines.append("* active high, so that it reads 0 with vddh absent, when every node of this domain is at 0")
+    lines += device("ready_nand_n1", "force_h", "off_hb", "ready_mid1", "vss", NFET, 3, 0.5)
+    lines += device("ready_nand_n2", "ready_mid1", "vh_ok_h", "ready_mid2", "vss", NFET, 3, 0.5)
+    lines += device("ready_nand_n3", "ready_mid2", "clk_ok_h", "vss", "vss", NFET, 3, 0.5)
+    lines += device("ready_nand_p1", "force_h", "off_hb", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += device("ready_nand_p2", "force_h", "vh_ok_h", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += device("ready_nand_p3", "force_h", "clk_ok_h", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += inverter("ready_inv", "ready_h", "force_h", "vddh", 1)
+    lines.append("* vddl_ok, a non-inverting copy on vddl. The first inverter's weak N against a wide P")
+    lines.append("* keeps its threshold above 1 V, so a ready_h left floating on a partly powered vddh")
+    lines.append("* reads as low. Its gate sees vddh, the second one's only vddl")
+    lines += device("ok_in_n", "ok_b", "ready_h", "vss", "vss", NFET, 0.42, 1)
+    lines += device("ok_in_p", "ok_b", "ready_h", "vddl", "vddl", PFET, 2, 0.5)
+    lines += device("ok_out_n", "vddl_ok", "ok_b", "vss", "vss", NFET_LOW, 0.42, 0.15)
+    lines += device("ok_out_p", "vddl_ok", "ok_b", "vddl", "vddl", PFET_LOW, 1, 0.25)
+    for net in ("ready_mid1", "ready_mid2", "ok_b"):
+        lines.append(f"cw_{net} {net} vss 2f")
+    for net in ("force_h", "ready_h"):
         lines.append(f"cw_{net} {net} vss 20f")
     return lines
 
@@ -185,13 +206,15 @@ def netlist():
              "* the input inverters are 1.8 V devices on vddl: a 5 V PMOS there (|VT| 1.05 V at",
              "* sf -20 C) could not lift inb below vddl 0.92 V. Their P is 0.25 um long: at",
              "* 0.15 um it leaks 57 nA at ff 85 C",
-             "* y carries the state: the detector forces it, and every output is taken from it",
+             "* y carries the state: force_h forces it, and every output is taken from it",
              "* final inverters scale with their loads, 1 pF per 16 DAC units and the switch gates",
              ""]
     for entry in SHIFTERS:
         lines += shifter(*entry)
         lines.append("")
     lines += detector()
+    lines.append("")
+    lines += ready()
     lines.append("")
     lines += switches()
     lines.append(".ends dilstim_bridge")

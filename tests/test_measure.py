@@ -294,17 +294,87 @@ def test_abort_known(tmp_path):
     assert result["elec_min_v"] == pytest.approx(1.5 - 0.62, abs=1e-3)
 
 
-def test_collapse_known(tmp_path):
+def collapse_rows(stuck=False):
+    """vddl falls 100..105 us; the phase stops at 104 us and the short returns its charge
+    through the ret pin; a stuck sink keeps 311 uA flowing through the closed short."""
     rows = []
     for k in range(20001):
         t = k * 0.1e-6
         vddl = VDDL if t < 100e-6 else max(0.0, VDDL - (t - 100e-6) / 5e-6 * VDDL)
         current = -310e-6 if t < 104e-6 else 20e-6 * math.exp(-(t - 104e-6) / 100e-6)
-        rows.append((t, current, 0.0, vddl))
-    write(tmp_path, "collapse.dat", ["time", "i_load", "elec_ret", "vddl"], rows)
+        short = 0.0 if t < 104e-6 else -current
+        if stuck and t >= 104e-6:
+            short -= 311e-6
+        rows.append((t, current, short, 0.0, vddl))
+    return rows
+
+
+COLLAPSE = ["time", "i_load", "i_short", "elec_ret", "vddl"]
+
+
+def test_collapse_known(tmp_path):
+    write(tmp_path, "collapse.dat", COLLAPSE, collapse_rows())
     trip = 100e-6 + (VDDL - 1.2) / VDDL * 5e-6
     result = figures(measure.collapse(str(tmp_path)))
     assert result["late_pc"] == pytest.approx(310e-6 * (103.95e-6 - trip) * 1e12, rel=2e-3)
+
+
+def test_collapse_counts_a_sink_behind_the_short(tmp_path):
+    write(tmp_path, "collapse.dat", COLLAPSE, collapse_rows(stuck=True))
+    result = figures(measure.collapse(str(tmp_path)))
+    assert result["late_pc"] > 311e-6 * 1.8e-3 * 1e12 * 0.99
+
+
+def test_collapse_missing_column(tmp_path):
+    write(tmp_path, "collapse.dat", ["time", "i_load", "elec_ret", "vddl"], [r[:2] + r[3:] for r in collapse_rows()])
+    with pytest.raises(measure.MeasureError):
+        measure.collapse(str(tmp_path))
+
+
+def clockstop_rows(stop=103e-6, tail=0.0, tail_sign=-1, end=308e-6):
+    """A 1 MHz clock until stop, the phase current until the trip 2 us later, then the short
+    returning 15 nC through the ret pin; tail is a source current left on after the trip."""
+    rows = []
+    for k in range(int(end / 20e-9) + 1):
+        t = k * 20e-9
+        clk = VDDL if t < stop and (t * 1e6) % 1.0 >= 0.5 else 0.0
+        current = -310e-6 if t < stop + 2e-6 else 0.0
+        short = 0.0
+        if t >= stop + 2e-6:
+            returned = 150e-6 * math.exp(-(t - stop - 2e-6) / 100e-6)
+            current, short = -returned, returned
+            current += tail_sign * tail
+        rows.append((t, current, short, clk, VDDL))
+    return rows
+
+
+CLOCKSTOP = ["time", "i_load", "i_short", "clk", "vddl"]
+
+
+def test_clockstop_counts_sources_not_the_return(tmp_path):
+    write(tmp_path, "clockstop.dat", CLOCKSTOP, clockstop_rows())
+    result = figures(measure.clockstop(str(tmp_path)))
+    # the last edge is the fall at 103 us, so 2 us of 310 uA
+    assert result["last_edge_us"] == pytest.approx(103.0, abs=0.05)
+    assert result["after_stop_nc"] == pytest.approx(310e-6 * 2e-6 * 1e9, rel=2e-2)
+    assert result["returned_nc"] > 10
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_clockstop_counts_a_source_left_on_either_sign(tmp_path, sign):
+    write(tmp_path, "clockstop.dat", CLOCKSTOP, clockstop_rows(tail=10e-6, tail_sign=sign))
+    result = figures(measure.clockstop(str(tmp_path)))
+    expected = 310e-6 * 2e-6 + 10e-6 * (308e-6 - 105e-6)
+    assert result["after_stop_nc"] == pytest.approx(expected * 1e9, rel=1e-2)
+
+
+def test_clockstop_missing_and_stopped(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.clockstop(str(tmp_path))
+    rows = [(t, i, s, 0.0, v) for t, i, s, c, v in clockstop_rows()]
+    write(tmp_path, "clockstop.dat", CLOCKSTOP, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.clockstop(str(tmp_path))
 
 
 def supply_rows(cath_current, idle_current, copy=310e-6, end=215e-6):
@@ -476,10 +546,11 @@ def test_detector_rising_sweep_fails(tmp_path):
         measure.detector(str(tmp_path))
 
 
-def brownout_rows(hold, stuck, tripped=False, return_current=0.0):
+def brownout_rows(hold, stuck, tripped=False, return_current=0.0, behind_short=False):
     """vddl sags to hold at 100 us; the cathodic phase runs 50..150 us (or ends at the trip, 102 us)
-    and the short closes 104 us after the phase (at once after a trip); a stuck switch keeps
-    sinking 311 uA for 20 us after the phase's end; the short returns a residue as a current."""
+    and the short closes 104 us after the phase (at once after a trip) and returns a residue as
+    a current, through the ret pin; a stuck switch keeps sinking 311 uA for 20 us after the
+    phase's end, through the load or, behind_short, through the closed short to the end."""
     rows = []
     end = 102e-6 if tripped else 150e-6
     short = end if tripped else end + 104e-6
@@ -487,18 +558,21 @@ def brownout_rows(hold, stuck, tripped=False, return_current=0.0):
         t = k * 0.1e-6
         vddl = VDDL if t < 100e-6 else max(hold, VDDL - (t - 100e-6) / 5e-6 * (VDDL - hold))
         cath = vddl if 50e-6 <= t < end else 0.0
-        shrt = vddl if t < 48e-6 or t >= short else 0.0
         ok = 0.0 if tripped and t >= 102e-6 else vddl
         current = -310e-6 if 50e-6 <= t < end else 0.0
+        through_short = 0.0
         if stuck and end <= t < end + 20e-6:
             current = -311e-6
         if t >= short + 1e-6:
             current = return_current
-        rows.append((t, current, 0.0, vddl, cath, shrt, ok))
+            through_short = -return_current
+        if behind_short and t >= end:
+            through_short -= 311e-6
+        rows.append((t, current, through_short, 0.0, vddl, cath, ok))
     return rows
 
 
-BROWNOUT = ["time", "i_load", "elec_ret", "vddl", "cath", "shrt", "vddl_ok"]
+BROWNOUT = ["time", "i_load", "i_short", "elec_ret", "vddl", "cath", "vddl_ok"]
 
 
 def test_brownout_stuck_phase(tmp_path):
@@ -507,11 +581,11 @@ def test_brownout_stuck_phase(tmp_path):
     assert result["late_pc"] == pytest.approx(311e-6 * 20e-6 * 1e12, rel=1e-2)
     assert result["tripped"] == 0
     assert result["cath_us"] == pytest.approx(100, abs=0.2)
-    assert result["late_window_us"] == pytest.approx(104, abs=0.2)
 
 
-def test_brownout_short_return_not_counted(tmp_path):
-    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.15, stuck=False, return_current=-2e-6))
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_brownout_short_return_not_counted(tmp_path, sign):
+    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.15, stuck=False, return_current=sign * 2e-6))
     result = figures(measure.brownout(str(tmp_path)))
     assert result["late_pc"] < 10
 
@@ -525,8 +599,163 @@ def test_brownout_tripped(tmp_path):
     assert result["vhold_v"] == pytest.approx(1.0)
 
 
+def test_brownout_sink_behind_the_closed_short(tmp_path):
+    """review case R20: after a trip the short closes at once, and a sink left on behind it
+    draws its current through the short to the end of the record"""
+    write(tmp_path, "brownout.dat", BROWNOUT, brownout_rows(1.0, stuck=False, tripped=True, behind_short=True))
+    result = figures(measure.brownout(str(tmp_path)))
+    assert result["late_pc"] == pytest.approx(311e-6 * (3000e-6 - 102e-6) * 1e12, rel=1e-2)
+
+
 def test_brownout_needs_one_phase(tmp_path):
-    rows = [(t, i, v, l, 0.0, h, o) for t, i, v, l, c, h, o in brownout_rows(1.15, stuck=False)]
+    rows = [(t, i, h, v, l, 0.0, o) for t, i, h, v, l, c, o in brownout_rows(1.15, stuck=False)]
     write(tmp_path, "brownout.dat", BROWNOUT, rows)
     with pytest.raises(measure.MeasureError):
         measure.brownout(str(tmp_path))
+
+
+def clockpause_rows(resumed_phase=False, late_current=0.0, swap=False):
+    """A clock on a 20 ns grid, paused from its fall at 102.5 us to 108.25 us; the first
+    cathodic phase (53..103 us) is cut 2 us after the pause. A second start at 150 us
+    is followed by a 60 us pulse from 155 us. resumed_phase keeps sinking 310 uA from the
+    clock's return for 20 us; late_current is a source current over the pause."""
+    rows = []
+    for k in range(int(310e-6 / 20e-9) + 1):
+        t = k * 20e-9
+        running = t < 102.5e-6 or t >= 108.25e-6
+        clk = VDDL if running and (t * 1e6) % 1.0 >= 0.25 and (t * 1e6) % 1.0 < 0.75 else 0.0
+        start = VDDL if 48.4e-6 <= t < 51.4e-6 or 150.4e-6 <= t < 153.4e-6 else 0.0
+        first = 53e-6 <= t < 104.5e-6
+        cath = VDDL if 155e-6 <= t < 215e-6 else 0.0
+        anin = VDDL if 217e-6 <= t < 279e-6 else 0.0
+        anout = VDDL if 219e-6 <= t < 279e-6 else 0.0
+        current = 0.0
+        if first:
+            current = -310e-6
+        if 155e-6 <= t < 215e-6:
+            current = -310e-6
+        if 219e-6 <= t < 279e-6:
+            current = 306.9e-6
+        if resumed_phase and 108.25e-6 <= t < 128.25e-6:
+            current = -310e-6
+        if 104.5e-6 <= t < 150e-6:
+            current -= late_current
+        if swap:
+            cath, anout = anout, cath
+        rows.append((t, current, 0.0, clk, start, VDDL, cath, anin, anout))
+    return rows
+
+
+CLOCKPAUSE = ["time", "i_load", "i_short", "clk", "start", "vddl", "cath", "anin", "anout"]
+
+
+def test_clockpause_known(tmp_path):
+    write(tmp_path, "clockpause.dat", CLOCKPAUSE, clockpause_rows())
+    result = figures(measure.clockpause(str(tmp_path)))
+    assert result["late_nc"] == pytest.approx(310e-6 * 2e-6 * 1e9, rel=2e-2)
+    assert result["pause_us"] == pytest.approx(5.75, abs=0.05)
+    assert result["imb_pct"] == pytest.approx(1.0, abs=0.02)
+    assert result["qc_nc"] == pytest.approx(18.6, rel=1e-2)
+
+
+def test_clockpause_resumed_phase_counts(tmp_path):
+    write(tmp_path, "clockpause.dat", CLOCKPAUSE, clockpause_rows(resumed_phase=True))
+    result = figures(measure.clockpause(str(tmp_path)))
+    assert result["late_nc"] == pytest.approx(310e-6 * 22e-6 * 1e9, rel=2e-2)
+
+
+def test_clockpause_swapped_phases_and_no_pause_fail(tmp_path):
+    write(tmp_path, "clockpause.dat", CLOCKPAUSE, clockpause_rows(swap=True))
+    with pytest.raises(measure.MeasureError):
+        measure.clockpause(str(tmp_path))
+    rows = [(t, i, s, VDDL if (t * 1e6) % 1.0 >= 0.5 else 0.0, st, v, c, a, o)
+            for t, i, s, clk, st, v, c, a, o in clockpause_rows()]
+    write(tmp_path, "clockpause.dat", CLOCKPAUSE, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.clockpause(str(tmp_path))
+
+
+def vddh_late_rows(current=lambda t: 0.0, short=lambda t: 0.0, end=1100e-6, vdd=3.0):
+    rows = []
+    for k in range(int(end / 0.1e-6) + 1):
+        t = k * 0.1e-6
+        vddh = 0.0 if t < 55e-6 else min(vdd, (t - 55e-6) / 10e-6 * vdd)
+        vdiff = 0.05 * math.exp(-max(t - 65e-6, 0.0) / 200e-6)
+        rows.append((t, current(t), short(t), vdiff, vddh))
+    return rows
+
+
+VDDH_LATE = ["time", "i_load", "i_short", "elec_ret", "vddh"]
+
+
+def test_vddh_late_counts_both_signs(tmp_path):
+    pulse = lambda t: -2e-6 if 60e-6 <= t < 65e-6 else (1e-6 if 70e-6 <= t < 80e-6 else 0.0)
+    write(tmp_path, "vddh_late.dat", VDDH_LATE, vddh_late_rows(current=pulse, short=lambda t: -pulse(t)))
+    result = figures(measure.vddh_late(str(tmp_path)))
+    assert result["stray_pc"] == pytest.approx(20.0, rel=2e-2)
+    assert result["sources_pc"] == pytest.approx(0.0, abs=1e-3)
+    assert result["resid_mv"] == pytest.approx(50 * math.exp(-5), rel=1e-2)
+
+
+def test_vddh_late_short_record_and_no_vddh_fail(tmp_path):
+    write(tmp_path, "vddh_late.dat", VDDH_LATE, vddh_late_rows(end=1000e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.vddh_late(str(tmp_path))
+    rows = [(t, i, s, v, 0.0) for t, i, s, v, h in vddh_late_rows()]
+    write(tmp_path, "vddh_late.dat", VDDH_LATE, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.vddh_late(str(tmp_path))
+
+
+def vddh_dropout_rows(resumed=0.0, cut_at=104e-6, vdd=3.0, end=1158e-6):
+    """vddh falls 103..108 us and returns 118..123 us; the phase runs from 53 us until
+    cut_at, the short then returns its charge through the ret pin; resumed is a source
+    current from 125 to 135 us, after vddh is back."""
+    rows = []
+    for k in range(int((end - 38e-6) / 0.1e-6) + 1):
+        t = 38e-6 + k * 0.1e-6
+        if t < 103e-6:
+            vddh = vdd
+        elif t < 108e-6:
+            vddh = vdd * (108e-6 - t) / 5e-6
+        elif t < 118e-6:
+            vddh = 0.0
+        elif t < 123e-6:
+            vddh = vdd * (t - 118e-6) / 5e-6
+        else:
+            vddh = vdd
+        current = -310e-6 if 53e-6 <= t < cut_at else 0.0
+        short = 0.0
+        if t >= cut_at:
+            returned = 150e-6 * math.exp(-(t - cut_at) / 100e-6)
+            current, short = -returned, returned
+        if 125e-6 <= t < 135e-6:
+            current += resumed
+        rows.append((t, current, short, 0.0, vddh))
+    return rows
+
+
+VDDH_DROPOUT = ["time", "i_load", "i_short", "elec_ret", "vddh"]
+
+
+def test_vddh_dropout_known(tmp_path):
+    write(tmp_path, "vddh_dropout.dat", VDDH_DROPOUT, vddh_dropout_rows())
+    result = figures(measure.vddh_dropout(str(tmp_path)))
+    # from the last full point, 103 us, to the cut at 104 us, less the half step that the
+    # trapezoid gives the cut on this 0.1 us grid
+    assert result["cut_pc"] == pytest.approx(310e-6 * 0.95e-6 * 1e12, rel=1e-2)
+    assert result["stray_pc"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_vddh_dropout_resumed_phase_counts(tmp_path, sign):
+    write(tmp_path, "vddh_dropout.dat", VDDH_DROPOUT, vddh_dropout_rows(resumed=sign * 100e-6))
+    result = figures(measure.vddh_dropout(str(tmp_path)))
+    assert result["stray_pc"] == pytest.approx(100e-6 * 10e-6 * 1e12, rel=2e-2)
+
+
+def test_vddh_dropout_needs_the_dropout(tmp_path):
+    rows = [(t, i, s, v, 3.0) for t, i, s, v, h in vddh_dropout_rows()]
+    write(tmp_path, "vddh_dropout.dat", VDDH_DROPOUT, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.vddh_dropout(str(tmp_path))
