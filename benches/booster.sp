@@ -11,8 +11,8 @@ booster loop gain of dilstim_analog by Tian's two-injection probe between ota_ou
 .param vdd=3.0 vddl=1.8
 .csparam logic_high={vddl}
 
-xana iref elec ret bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vddh vddh vddl_ok ota_out
-+ casc_gate vddh vddl 0 dilstim_analog
+xana iref elec ret bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vddh vddh vddl_ok vbn
++ ota_out casc_gate vddh vddl 0 dilstim_analog
 
 * supplies
 vvddh vddh 0 {vdd}

@@ -65,15 +65,23 @@ end
 meas tran enable_s trig v(en) val=$&half_low rise=1 td=74u targ v(clk_ok_h) val=$&half_high fall=1 td=74u
 let enable_timeout = 1e6*enable_s
 
-* falls of clk_ok_h: over the duty-cycle stretches, and again after each trip while stopped
+* falls of clk_ok_h over the duty-cycle stretches, and again after each trip while stopped
 let below = v(clk_ok_h) lt half_high
 let n = length(below)
 let fell = (below[1,n-1] - below[0,n-2]) gt 0
 let later = time[1,n-1]
 let in_duty = fell and (later gt 31.2u) and (later lt 71u)
 let in_stops = fell and (((later gt 15.1u) and (later lt 21u)) or ((later gt 25.1u) and (later lt 31u)))
-let duty_trips = mean(in_duty)*length(in_duty)
-let retrips = mean(in_stops)*length(in_stops) - 2
+let duty_trips = floor(mean(in_duty)*length(in_duty) + 0.5)
+let retrips = floor(mean(in_stops)*length(in_stops) + 0.5) - 2
+
+* clk_ok_h with en low, clock running and then stopped
+meas tran ok_standby min v(clk_ok_h) from=1u to=6u
+meas tran ok_disabled min v(clk_ok_h) from=71.6u to=75u
+let standby_ok = ok_standby/vddh_level
+if ok_disabled < ok_standby
+  let standby_ok = ok_disabled/vddh_level
+end
 
 * supply currents
 meas tran high_run avg i(vddh) from=8u to=14u
@@ -88,6 +96,7 @@ echo "clear_ns = $&clear"
 echo "enable_timeout_us = $&enable_timeout"
 echo "duty_trips = $&duty_trips"
 echo "retrips = $&retrips"
+echo "standby_ok_ratio = $&standby_ok"
 echo "active_ua = $&active"
 echo "standby_na = $&standby"
 .endc

@@ -16,6 +16,8 @@ clockstop: the clock stops 50 us into CATH or ANOD with en high
 * the clock's last edge, 50 us into CATH (103) or ANOD (207); a row sets it through
 * at = {stop_us = [...]}
 .param stop_us=103
+* 40 us after the stop shows any source left on; the short's return is not counted
+.csparam record_end = {stop_us*1u + 40u}
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -48,7 +50,7 @@ save i(vmeter) i(vshort) v(clk) v(vddl) v(xch.xdut.vddl_ok) v(xch.xdut.cath) v(x
 * from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
 * what each figure moved
 set xtrtol=3
-tran 50n 308u 38u 200n
+tran 50n $&record_end 38u 200n
 let i_load = i(vmeter)
 let i_short = i(vshort)
 let clk = v(clk)

@@ -29,29 +29,29 @@ rfrom from_src from 1k
 * sink at the three electrode points
 xref_sink_low iref_sink_low 0 ref_source
 velec_sink_low elec_sink_low 0 {0.7}
-xsink_low iref_sink_low elec_sink_low ret high high high high high to from from low high vddh vddh ok_sink_low
+xsink_low iref_sink_low elec_sink_low ret high high high high high to from from low high vddh vddh ok_sink_low vbn_sink_low
 + ota_sink_low ota_sink_low vddh vddl 0 dilstim_analog
 xref_sink_mid iref_sink_mid 0 ref_source
 velec_sink_mid elec_sink_mid 0 {vdd/2}
-xsink_mid iref_sink_mid elec_sink_mid ret high high high high high to from from low high vddh vddh ok_sink_mid
+xsink_mid iref_sink_mid elec_sink_mid ret high high high high high to from from low high vddh vddh ok_sink_mid vbn_sink_mid
 + ota_sink_mid ota_sink_mid vddh vddl 0 dilstim_analog
 xref_sink_high iref_sink_high 0 ref_source
 velec_sink_high elec_sink_high 0 {vdd-0.7}
-xsink_high iref_sink_high elec_sink_high ret high high high high high to from from low high vddh vddh ok_sink_high
+xsink_high iref_sink_high elec_sink_high ret high high high high high to from from low high vddh vddh ok_sink_high vbn_sink_high
 + ota_sink_high ota_sink_high vddh vddl 0 dilstim_analog
 
 * source at the three electrode points
 xref_source_low iref_source_low 0 ref_source
 velec_source_low elec_source_low 0 {0.7}
-xsource_low iref_source_low elec_source_low ret high high high high high from to to low high vddh vddh ok_source_low
+xsource_low iref_source_low elec_source_low ret high high high high high from to to low high vddh vddh ok_source_low vbn_source_low
 + ota_source_low ota_source_low vddh vddl 0 dilstim_analog
 xref_source_mid iref_source_mid 0 ref_source
 velec_source_mid elec_source_mid 0 {vdd/2}
-xsource_mid iref_source_mid elec_source_mid ret high high high high high from to to low high vddh vddh ok_source_mid
+xsource_mid iref_source_mid elec_source_mid ret high high high high high from to to low high vddh vddh ok_source_mid vbn_source_mid
 + ota_source_mid ota_source_mid vddh vddl 0 dilstim_analog
 xref_source_high iref_source_high 0 ref_source
 velec_source_high elec_source_high 0 {vdd-0.7}
-xsource_high iref_source_high elec_source_high ret high high high high high from to to low high vddh vddh ok_source_high
+xsource_high iref_source_high elec_source_high ret high high high high high from to to low high vddh vddh ok_source_high vbn_source_high
 + ota_source_high ota_source_high vddh vddl 0 dilstim_analog
 
 

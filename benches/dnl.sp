@@ -33,7 +33,7 @@ rhigh high_src high 1k
 vlow low_src 0 0
 rlow low_src low 1k
 
-xdut iref elec ret bit0 bit1 bit2 bit3 bit4 high low low low high vddh vddh ok ota ota vddh vddl 0 dilstim_analog
+xdut iref elec ret bit0 bit1 bit2 bit3 bit4 high low low low high vddh vddh ok vbn ota ota vddh vddl 0 dilstim_analog
 
 
 * KLU: a pulse run at tt took 22 % less time than with the default sparse solver

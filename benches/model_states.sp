@@ -30,11 +30,11 @@ rfrom from_src from 1k
 * sink and source each held at mid-rail, then moved to their swing at 8 us
 xref_sink iref_sink 0 ref_source
 velec_sink elec_sink 0 pwl(0 {vdd/2} 8u {vdd/2} 8.05u {vdd/2 - swing})
-xsink iref_sink elec_sink ret high high high high high to from from low high vddh vddh ok_sink
+xsink iref_sink elec_sink ret high high high high high to from from low high vddh vddh ok_sink vbn_sink
 + ota_sink ota_sink vddh vddl 0 dilstim_analog
 xref_source iref_source 0 ref_source
 velec_source elec_source 0 pwl(0 {vdd/2} 8u {vdd/2} 8.05u {vdd/2 + swing})
-xsource iref_source elec_source ret high high high high high from to to low high vddh vddh ok_source
+xsource iref_source elec_source ret high high high high high from to to low high vddh vddh ok_source vbn_source
 + ota_source ota_source vddh vddl 0 dilstim_analog
 
 * short, DAC off, on a return of its own so that its current does not move ret
@@ -42,7 +42,7 @@ vret_short ret_short_src 0 {vdd/2}
 rret_short ret_short_src ret_short 10
 xref_short iref_short 0 ref_source
 velec_short elec_short 0 {vdd/2 + 0.05}
-xshort iref_short elec_short ret_short low low low low low low low low to high vddh vddh ok_short
+xshort iref_short elec_short ret_short low low low low low low low low to high vddh vddh ok_short vbn_short
 + ota_short ota_short vddh vddl 0 dilstim_analog
 
 

@@ -32,10 +32,10 @@ vmeter_sink elec elec_sink 0
 vmeter_source elec elec_source 0
 
 xref_sink iref_sink 0 ref_source
-xsink iref_sink elec_sink ret high high high high high to from from low high vddh vddh ok_sink
+xsink iref_sink elec_sink ret high high high high high to from from low high vddh vddh ok_sink vbn_sink
 + ota_sink ota_sink vddh vddl 0 dilstim_analog
 xref_source iref_source 0 ref_source
-xsource iref_source elec_source ret high high high high high from to to low high vddh vddh ok_source
+xsource iref_source elec_source ret high high high high high from to to low high vddh vddh ok_source vbn_source
 + ota_source ota_source vddh vddl 0 dilstim_analog
 
 

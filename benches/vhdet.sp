@@ -11,20 +11,27 @@ vhdet: the vddh detector alone, trip and release, ramps, fall delay and supply c
 vddh vddh 0 pwl(0 {v0} {t1} {v0} {t2} {v1} {t3} {v1} {t4} {v2})
 ven en 0 pwl(0 {e0} {ten} {e0} {ten + 10n} {e1})
 
-xdut en vh_ok_h vddh 0 dilstim_vhdet
+* the block's own supply current is read through vmeter, apart from the nand's
+vmeter vddh vddh_dut 0
+xdut en vh_ok_h vddh_dut 0 dilstim_vhdet
 
-* the channel's 3-input nand in the vddh domain
-xnand_n vh_ok_h_load vh_ok_h 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnand_p vddh vh_ok_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* the channel's 3-input nand in the vddh domain, its other inputs high
+xnand_n1 nand_out vh_ok_h nand_s1 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnand_n2 nand_s1 vddh nand_s2 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnand_n3 nand_s2 vddh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnand_p1 nand_out vh_ok_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnand_p2 nand_out vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnand_p3 nand_out vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 cw_out vh_ok_h 0 20f
 
 .control
-save v(vddh) v(vh_ok_h) i(vddh)
+save v(vddh) v(vh_ok_h) i(vmeter)
 let vd = vdd_level
 let vl = vddl_level
 let rate = 100
 
-* trip and release on one slow ramp, 3.1 to 2.6 V and back, at rate V/s
+* trip and release on one ramp, 3.1 to 2.6 V and back at 0.1 V/ms: both lie within 1.5 mV
+* of their values at 0.05 V/ms, while 1 V/ms moves them by up to 7 mV
 let tmp = vl
 alterparam e0 = $&tmp
 let tmp = vl
@@ -146,15 +153,15 @@ let tmp = vl
 alterparam e1 = $&tmp
 reset
 tran 50n 40u 0 200n
-meas tran i_active avg i(vddh) from=20u to=40u
-let active = -i_active*1e6
+meas tran i_active avg i(vmeter) from=20u to=40u
+let active = i_active*1e6
 echo "active_ua = $&active"
 alterparam e0 = 0
 alterparam e1 = 0
 reset
 tran 50n 40u 0 200n
-meas tran i_standby avg i(vddh) from=20u to=40u
-let standby = -i_standby*1e9
+meas tran i_standby avg i(vmeter) from=20u to=40u
+let standby = i_standby*1e9
 echo "standby_na = $&standby"
 .endc
 .end

@@ -51,11 +51,11 @@ cw_shrt shrt vss 20f
 cw_vddl_ok vddl_ok vss 10f
 
 * supervision
-xclkdet clk en clk_ok_h vddh vss dilstim_clkdet
+xclkdet clk en clk_ok_h vddh vss vddl vbn dilstim_clkdet
 xvhdet en vh_ok_h vddh vss dilstim_vhdet
 cw_clk_ok_h clk_ok_h vss 20f
 cw_vh_ok_h vh_ok_h vss 20f
 
-xana iref elec ret bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vh_ok_h clk_ok_h vddl_ok ota ota
-+ vddh vddl vss dilstim_analog
+xana iref elec ret bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vh_ok_h clk_ok_h vddl_ok vbn ota
++ ota vddh vddl vss dilstim_analog
 .ends dilstim

@@ -1,6 +1,6 @@
 * dilstim_analog
 .subckt dilstim_analog iref elec ret bit0 bit1 bit2 bit3 bit4 cath anin anout shrt en vh_ok_h
-+ clk_ok_h vddl_ok ota_out casc_gate vddh vddl vss
++ clk_ok_h vddl_ok vbn ota_out casc_gate vddh vddl vss
 xbias iref vbn vcp vsref vbp en_h en_hb vddh vddl vss dilstim_bias
 xcore vsum vbn b0_h b1_h b2_h b3_h b4_h pin pout vcp vddh vss dilstim_core
 xsink vsum nsink vsref vbp ota_out casc_gate en_h en_hb vddh vss dilstim_sink
