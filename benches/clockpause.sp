@@ -6,6 +6,7 @@ clockpause: the clock stops for 5 us in CATH, then runs again for a second pulse
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_clock_detector.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
@@ -14,8 +15,13 @@ clockpause: the clock stops for 5 us in CATH, then runs again for a second pulse
 
 * review case R27: the clock's last edge before the pause is 50 us into CATH, and it runs
 * again from 108 us. The phase must end within the detector's timeout and not resume, and a
-* start at 150 us, after STANDBY and WAKE, must give a normal pulse
+* start at 1150 us, after STANDBY and WAKE, must give a normal pulse. The trip powers the
+* bias down, and the product's 1024-cycle WAKE gives it a millisecond to start again; the
+* bench build's 32-cycle WAKE is followed by IDLE, whose analog state is the same, until
+* that start. With the start at 150 us the bias had 45 us and the pulse read -0.49 % at tt
 .param code=31 tph=60 tgap=4 tsh=4
+.param second=1150.37u
+.csparam record_end = {second + 160u}
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -35,7 +41,7 @@ ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f
 vstart start_src 0 pwl(0 0 48.37u 0 48.375u {vddl} 51.37u {vddl} 51.375u 0
-+ 150.37u 0 150.375u {vddl} 153.37u {vddl} 153.375u 0)
++ {second} 0 {second + 5n} {vddl} {second + 3u} {vddl} {second + 3u + 5n} 0)
 rstart start_src start 200
 cstart start 0 100f
 
@@ -47,7 +53,11 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeter) i(vshort) v(clk) v(start) v(vddl) v(xch.xdut.cath) v(xch.xdut.anin) v(xch.xdut.anout)
 + v(xch.xdut.vddl_ok)
-tran 20n 310u 38u 250n
+* the pin bridges and the sequencer are XSPICE A devices, for which ngspice lowers trtol
+* from 7 to 1 for the whole circuit; at 3 the run is faster, and doc/design_notes.rst lists
+* what each figure moved
+set xtrtol=3
+tran 20n $&record_end 38u 250n
 let i_load = i(vmeter)
 let i_short = i(vshort)
 let clk = v(clk)

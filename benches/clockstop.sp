@@ -6,6 +6,7 @@ clockstop: the clock stops 50 us into CATH or ANOD with en high
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_clock_detector.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

@@ -5,7 +5,7 @@ collapse: vddl falls to zero 50 us into CATH and stays down
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

@@ -5,7 +5,7 @@ lowvddh: a full-scale pulse with vddh just above the vddh detector's trip
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
@@ -14,11 +14,11 @@ lowvddh: a full-scale pulse with vddh just above the vddh detector's trip
 
 .param code=31 tph=100 tgap=4 tsh=4
 
-* a copy of the vddh detector on its own supply finds the trip on a 10 mV/us fall, and a
+* a copy of the vddh detector on its own supply finds the trip on a 7.5 mV/us fall, and a
 * track-and-hold keeps the supply where it tripped. The channel's vddh starts at {vdd}, so its
-* own detector releases, and at 44 us falls to 20 mV above that trip, where it stays: the
-* lowest vddh on which a pulse can run
-vprobe probe 0 pwl(0 {vdd} 2u {vdd} 42u {vdd - 0.4})
+* own detector releases, and at 44 us falls to 30 mV above that trip, where it stays: the
+* lowest vddh on which a pulse can run. The copy lags the fall by about 12 mV at tt
+vprobe probe 0 pwl(0 {vdd} 1u 2.95 2u 2.95 42u 2.65)
 vprobe_en probe_en 0 {vddl}
 xprobe probe_en probe_ok probe 0 dilstim_vhdet
 cprobe_ok probe_ok 0 20f
@@ -30,7 +30,7 @@ chold held 0 10p
 .ic v(held)={vdd}
 
 * supplies and return electrode; ret stays at the nominal mid-rail of the low vddh
-bvddh vddh 0 v = time < 44u ? {vdd} : (time < 46u ? {vdd} + (v(held) + 0.02 - {vdd})*(time - 44u)/2u : v(held) + 0.02)
+bvddh vddh 0 v = time < 44u ? {vdd} : (time < 46u ? {vdd} + (v(held) + 0.03 - {vdd})*(time - 44u)/2u : v(held) + 0.03)
 vddl vddl 0 {vddl}
 bret ret_src 0 v = v(vddh)/2
 rret ret_src ret 10

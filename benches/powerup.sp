@@ -9,6 +9,7 @@ powerup: the first 60 us of the wake bench, from zero until en would rise
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_clock_detector.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

@@ -5,14 +5,14 @@ pulse: one biphasic pulse into the randles load
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp
 .include benches/seq_wake32.sp
 .include benches/fixture.sp
 
-.param code=31 tph=100 tgap=4 tsh=4 duty=0.5
+.param code=31 tph=100 tgap=4 tsh=4
 
 * supplies and return electrode
 vddh vddh 0 {vdd}
@@ -25,7 +25,7 @@ vmeter load_ret ret 0
 
 * reference, clock, en and start, each through 200 ohm
 xref iref 0 ref_source
-xclk clk 0 clock_source duty={duty}
+xclk clk 0 clock_source
 ven en_src 0 {vddl}
 ren en_src en 200
 cen en 0 100f

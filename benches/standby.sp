@@ -6,6 +6,7 @@ standby: en low with the clock running, supply current and the reference pin
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
 .include circuits/dilstim_clkdet.sp
+.include circuits/dilstim_clock_detector.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim_gl.sp

@@ -5,7 +5,7 @@ vddh_dropout: vddh and ret fall out 50 us into CATH and come back
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

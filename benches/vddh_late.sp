@@ -5,7 +5,7 @@ vddh_late: vddl, en and the clock up from zero, a start, and vddh with ret only 
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

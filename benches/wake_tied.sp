@@ -5,7 +5,7 @@ wake_tied: power-up from zero with en tied to vddl, vddh first, vddl 20 us later
 .include circuits/dilstim_sink.sp
 .include circuits/dilstim_bridge.sp
 .include circuits/dilstim_core.sp
-.include circuits/dilstim_clkdet.sp
+.include benches/clock_detector_running.sp
 .include circuits/dilstim_vhdet.sp
 .include circuits/dilstim_analog.sp
 .include circuits/dilstim.sp

@@ -51,7 +51,10 @@ cw_shrt shrt vss 20f
 cw_vddl_ok vddl_ok vss 10f
 
 * supervision
-xclkdet clk en clk_ok_h vddh vss vddl vbn dilstim_clkdet
+* the subcircuit dilstim_clock_detector comes from the deck: circuits/dilstim_clock_detector.sp
+* for the transistor block, or benches/clock_detector_running.sp, its stand-in for benches
+* whose clock runs throughout
+xclkdet clk en clk_ok_h vddh vss vddl vbn dilstim_clock_detector
 xvhdet en vh_ok_h vddh vss dilstim_vhdet
 cw_clk_ok_h clk_ok_h vss 20f
 cw_vh_ok_h vh_ok_h vss 20f
