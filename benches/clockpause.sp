@@ -15,12 +15,12 @@ clockpause: the clock stops for 5 us in CATH, then runs again for a second pulse
 
 * review case R27: the clock's last edge before the pause is 50 us into CATH, and it runs
 * again from 108 us. The phase must end within the detector's timeout and not resume, and a
-* start at 1150 us, after STANDBY and WAKE, must give a normal pulse. The trip powers the
-* bias down, and the product's 1024-cycle WAKE gives it a millisecond to start again; the
-* bench build's 32-cycle WAKE is followed by IDLE, whose analog state is the same, until
-* that start. With the start at 150 us the bias had 45 us and the pulse read -0.49 % at tt
+* start at 300 us, after STANDBY, WAKE and IDLE, must give a normal pulse. The trip powers
+* the bias down; the product's 1024-cycle WAKE gives it a millisecond to start again, the
+* bench build's 32-cycle WAKE and the IDLE after it 190 us. With the start at 150 us the
+* bias had 45 us, and the pulse read -0.49 % at tt with 13.5 us of settling
 .param code=31 tph=60 tgap=4 tsh=4
-.param second=1150.37u
+.param second=300.37u
 .csparam record_end = {second + 160u}
 
 vddh vddh 0 {vdd}
