@@ -13,11 +13,13 @@ brownout: vddl sags to vhold 50 us into CATH and stays there
 .include benches/fixture.sp
 
 * vhold spans the band between the vddl detector's trip and the shifters' limits (review
-* case R12); a row sets it through at = {vhold = [...]}
-.param code=31 tph=100 tgap=4 tsh=4 vhold=1.15
+* case R12); a row sets it through at = {vhold = [...]}. A sag of 5 us lets the logic's
+* clear turn the switches off while the shifters still flip. A fast sag to below every
+* shifter's limit leaves that to the force path alone (review case R20)
+.param code=31 tph=100 tgap=4 tsh=4 vhold=1.15 sag=5u
 
 vddh vddh 0 {vdd}
-vddl vddl 0 pwl(0 {vddl} 103u {vddl} 108u {vhold})
+vddl vddl 0 pwl(0 {vddl} 103u {vddl} {103u + sag} {vhold})
 vret ret_src 0 {vdd/2}
 rret ret_src ret 10
 * the channel's ret lead carries the short's current, which returns charge already delivered
