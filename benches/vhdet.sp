@@ -52,15 +52,15 @@ tran 50n $&tstop 0 500n
 let d = v(vh_ok_h) - 0.5*v(vddh)
 meas tran t_trip when d=0 td=40u fall=1
 meas tran t_release when d=0 rise=last
-meas tran trip_v find v(vddh) at=t_trip
-meas tran release_v find v(vddh) at=t_release
-set trip_keep = $&trip_v
-echo "trip_v = $&trip_v"
-echo "release_v = $&release_v"
-let hyst = (release_v - trip_v)*1000
+meas tran v_trip find v(vddh) at=t_trip
+meas tran v_release find v(vddh) at=t_release
+set trip_keep = $&v_trip
+echo "trip_v = $&v_trip"
+echo "release_v = $&v_release"
+let hyst = (v_release - v_trip)*1000
 echo "hyst_mv = $&hyst"
 
-* vddh from 0 to 2.6 V at 3 V/us and at 1 V/ms, en high
+* vddh from 0 to 2.6 V at 3 V/us, 100 V/ms, 10 V/ms and 1 V/ms, en high
 alterparam v0 = 0
 alterparam v1 = 2.6
 alterparam v2 = 2.6
@@ -83,7 +83,23 @@ reset
 let tstop = 1u + 2.6/1e3 + 50u
 tran 100n $&tstop 0 1u
 meas tran slow_max max v(vh_ok_h)
-let ramp_max = max($fast_keep, slow_max)
+set slow_keep = $&slow_max
+foreach rise 26u 260u
+let tmp = 1u + $rise
+alterparam t2 = $&tmp
+let tmp = 1u + $rise + 40u
+alterparam t3 = $&tmp
+let tmp = 1u + $rise + 50u
+alterparam t4 = $&tmp
+reset
+let tstop = 1u + $rise + 50u
+let tstep = $rise/200
+tran $&tstep $&tstop 0 $&tstep
+meas tran mid_max max v(vh_ok_h)
+let tmp = max($slow_keep, mid_max)
+set slow_keep = $&tmp
+end
+let ramp_max = max($fast_keep, $slow_keep)
 echo "ramp_max_v = $&ramp_max"
 
 * en rises with vddh held just under the trip

@@ -456,6 +456,84 @@ Power gating of the sequencer not kept
    rail-good path that every power-up must pass, was left out; the sequencer
    runs on vddl.
 
+Supervision
+-----------
+
+vddl_ok read high without vddh (design review R17, R23)
+   vddl_ok came from an inverter on vddl whose gate was the vddl detector's
+   off_h. Without vddh every node of that domain sits at 0 V, so off_h read
+   "vddl good", the sequencer left STANDBY on vddl alone and accepted a start.
+   The force path now takes ready_h, a NAND of the vddl detector's off_hb, the
+   vddh detector's vh_ok_h and the clock detector's clk_ok_h followed by an
+   inverter, which is active high and reads 0 whenever vddh is absent. vddl_ok is
+   a non-inverting copy on vddl whose first inverter has a weak N (0.42/1)
+   against a wide P (2/0.5), so a ready_h left floating on a partly powered
+   vddh reads low.
+
+vcn could not be pulled up without vddh (R25)
+   The first fix for the reference gave the reference unit a second series
+   switch gated from vddl and tied vcn to iref through an NMOS gated from vddl.
+   v(iref) still rose to 4.95 V at tt. The NMOS passes at most vddl less its
+   threshold, and vcn is clamped a diode drop above the 0 V n-well by the
+   drains of the vcn generator's PMOS, so the reference cascode stayed off.
+   dilstim_bias now shunts iref to vss through an NMOS whose gate, vddh_gone,
+   is an inverter on vddl driven by vddh; it reads 0.02 V at tt. Its P turns off
+   once vddh passes vddl plus its threshold, so it draws nothing with vddh up.
+   With vddh partly up (1.5 V) the shunt is off and v(iref) rises to the
+   source's 5 V compliance, within the 5.5 V gate rating of the devices on
+   iref.
+
+A start-up state that reads "vddh good"
+   A bandgap with a degenerate state would read "vddh good" while it has not
+   started. The vddh detector compares the two branch tops of a resistor and
+   PNP network fed from a divider of vddh (1 and 8 vertical PNPs), which has no
+   state other than the one wanted, and its output stage reports good only once
+   the comparator's mirror carries current. A 0.8 pF filter holds back the
+   rising edge by a few microseconds, and a falling one passes at once.
+
+Missing-clock detector's threshold
+   The first timer charged a capacitor towards the threshold of a wide NMOS,
+   and its timeout spread from 1.06 to 2.71 us over the corners: that threshold
+   moved from 0.78 to 1.03 V with temperature, in the same direction as the MIM
+   capacitor's corner. Each ramp now drives a 0.42/1 over 0.42/20 NMOS stack
+   against 1 uA, near its zero-temperature-coefficient point, which trips at
+   2.10 to 2.21 V; the capacitor's corner spread of 11.5 % either way is left as
+   the largest term. PMOS current sources of 1/4 carried 42 % more at ff_hot with
+   4.5 V across them and shortened the timeout at vddh 5.0 V to 1.06 us; the
+   sources are 2/8. A bias of 0.5 uA took 0.8 us to settle after en, so a trip
+   with no clock came 2.5 to 2.9 us after en; 1 uA and shorter devices bring it
+   within 0.12 us of the timeout.
+
+The clock detector's cost in simulation
+   Every clock edge resets one of the detector's two ramps, and at the trtol of
+   1 that ngspice sets for XSPICE devices each edge cost about 28 time points
+   (about 15 at trtol 3). A 100 us pulse run at tt took 214 s with the
+   transistor detector against 59 s with it disabled (15,460 time points
+   against 2,722), which would have doubled CI's time. Benches whose clock runs
+   throughout and is not under test (pulse, wake, wake_tied, abort, brownout,
+   collapse, vddh_late, vddh_dropout, lowvddh and the model bench's pulse) hold
+   benches/clock_detector_running.sp: the block's bias branch at transistor
+   level, so vbn and vddh carry the same load, its clock pin's capacitance, and
+   clk_ok_h reading good. The clkdet, clockstop, clockpause, duty, novddh,
+   powerup, standby and supply benches hold the transistor block.
+
+Bias restart after a clock trip
+   A trip forces en_h low, which powers the bias down. A second start 45 us
+   after the clock returned (the bench build's 32-cycle WAKE) read -0.49 %
+   imbalance at tt with 13.5 us of settling. The product's 1024-cycle WAKE gives
+   the bias a millisecond; the clockpause bench starts its second pulse at
+   300 us, 190 us after the clock returned, and read -0.037 %.
+
+The vddl detector's ramp capacitor no longer matters at power-up
+   With en low the vddh detector reads "vddh low", so ready_h forces the
+   shifters from the first volts of vddh whatever the vddl detector's node does.
+   The planted fault that left the vddl detector's ramp capacitor out read
+   1.30 pC at tt in the powerup bench, against 10 pC, where it had read 73 to
+   173 pC (``signoff sim signoff/dilstim.toml powerup --corner tt`` on a copy
+   with tests/faults' former patch applied, outside CI). The planted fault for
+   powerup_stray is now tests/faults/force_polarity.patch, which gates the
+   shifters' force devices from ready_h in place of force_h (660 pC at tt).
+
 Simulation traps
 ----------------
 

@@ -70,3 +70,9 @@ def test_dac_placement_wrong_count_fails():
     placement[0] = "4" + placement[0][1:].replace("S", "4", 1)
     with pytest.raises(ValueError, match="unit counts"):
         gen_dac.check(placement)
+
+
+def test_vddh_detector_netlist_is_current():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_vhdet.py"), "--check"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
