@@ -13,8 +13,8 @@ clockstop: the clock stops 50 us into CATH or ANOD with en high
 .include benches/seq_wake32.sp
 .include benches/fixture.sp
 
-.param code=31 tph=100 tgap=4 tsh=4
-* the clock's last edge, 50 us into CATH (103) or ANOD (207); a row sets it through
+.param code=31 tph=60 tgap=4 tsh=4
+* the clock's last edge, 50 us into CATH (103) or ANOD (167); a row sets it through
 * at = {stop_us = [...]}
 .param stop_us=103
 * 40 us after the stop shows any source left on; the short's return is not counted

@@ -29,7 +29,8 @@ rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
 rb4 b4_drive b4 1k
 
-xbias iref vbn vcp vsref vbp en_h en_hb vddh 0 dilstim_bias
+vddl vddl 0 {vddl}
+xbias iref vbn vcp vsref vbp en_h en_hb vddh vddl 0 dilstim_bias
 xcore vsum vbn b0 b1 b2 b3 b4 pin pout vcp vddh 0 dilstim_core
 
 * ota tail load on vbp, four W=4 L=2 units

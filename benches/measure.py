@@ -110,6 +110,32 @@ def integrate_abs(time, value, start, stop):
     return total
 
 
+def binned_charges(time, value, start, stop, width=1e-6):
+    """Net charge in each width-long bin from start to stop, from the signed trapezoidal
+    integral. A current that alternates in sign from one solver step to the next (trapezoidal
+    ringing of a stiff node) cancels within a bin, where counting each point by its sign
+    would rectify it."""
+    if stop <= start:
+        return []
+    count = max(1, int(math.ceil((stop - start) / width - 1e-9)))
+    edges_at = [start + (stop - start) * k / count for k in range(count + 1)]
+    cumulative = [0.0]
+    for k in range(1, len(time)):
+        cumulative.append(cumulative[-1] + 0.5 * (value[k - 1] + value[k]) * (time[k] - time[k - 1]))
+    charge = [interpolate(time, cumulative, t) for t in edges_at]
+    return [b - a for a, b in zip(charge, charge[1:])]
+
+
+def cathodic_charge(time, value, start, stop, width=1e-6):
+    """Charge of the cathodic (negative) sign from start to stop, bin by bin."""
+    return sum(-q for q in binned_charges(time, value, start, stop, width) if q < 0)
+
+
+def charge_magnitude(time, value, start, stop, width=1e-6):
+    """Charge of either sign from start to stop, bin by bin."""
+    return sum(abs(q) for q in binned_charges(time, value, start, stop, width))
+
+
 def mean(time, value, start, stop):
     if stop <= start:
         raise MeasureError("empty averaging window")
@@ -375,7 +401,7 @@ def collapse(directory):
         raise MeasureError("the record ends before 1 ms after the collapse")
     sources = sources_current(current, short)
     return [
-        ("late_pc", -integrate(time, sources, trip[0], time[-1], lambda v: min(v, 0.0)) * 1e12),
+        ("late_pc", cathodic_charge(time, sources, trip[0], time[-1]) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, trip[0] + 1e-3)) * 1e3),
     ]
 
@@ -387,9 +413,10 @@ def clockstop(directory):
     current out of the channel's ret pin (i_short), which carries the short's
     return of charge delivered before the stop; their sum is counted by magnitude
     from the last clock edge, of either direction, to the end of the record.
+    early_clears counts falls of vddl_ok before that edge.
     """
-    time, current, short, clk, vddl = read_table(
-        os.path.join(directory, "clockstop.dat"), ["time", "i_load", "i_short", "clk", "vddl"])
+    time, current, short, clk, vddl, ok = read_table(
+        os.path.join(directory, "clockstop.dat"), ["time", "i_load", "i_short", "clk", "vddl", "vddl_ok"])
     check_time(time)
     threshold = 0.5 * max(vddl)
     last = max(edges(time, clk, threshold, True) + edges(time, clk, threshold, False), default=None)
@@ -398,10 +425,13 @@ def clockstop(directory):
     if last >= time[-1]:
         raise MeasureError("the record ends at the clock's last edge")
     sources = sources_current(current, short)
+    # a clear while the clock still ran would end the phase early and read as a pass
+    early = [t for t in edges(time, ok, threshold, False) if t < last]
     return [
-        ("after_stop_nc", integrate_abs(time, sources, last, time[-1]) * 1e9),
-        ("returned_nc", integrate_abs(time, short, last, time[-1]) * 1e9),
+        ("after_stop_nc", charge_magnitude(time, sources, last, time[-1]) * 1e9),
+        ("returned_nc", charge_magnitude(time, short, last, time[-1]) * 1e9),
         ("last_edge_us", last * 1e6),
+        ("early_clears", float(len(early))),
     ]
 
 
@@ -576,7 +606,7 @@ def brownout(directory):
     sources = sources_current(current, short)
     tripped = 1.0 if logic_edges(time, ok, vddl, False) else 0.0
     return [
-        ("late_pc", -integrate(time, sources, end, time[-1], lambda v: min(v, 0.0)) * 1e12),
+        ("late_pc", cathodic_charge(time, sources, end, time[-1]) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, end + 1e-3)) * 1e3),
         ("returned_nc", integrate(time, current, end, time[-1], lambda v: max(v, 0.0)) * 1e9),
         ("cath_us", (end - rises[0]) * 1e6),
@@ -614,7 +644,7 @@ def clockpause(directory):
     if len(starts) != 2 or not starts[0] < stop < resume < starts[1]:
         raise MeasureError("expected a start before the pause and one after it")
     sources = sources_current(current, short)
-    late = -integrate(time, sources, stop, starts[1], lambda v: min(v, 0.0))
+    late = cathodic_charge(time, sources, stop, starts[1])
     keep = [k for k, t in enumerate(time) if t >= starts[1]]
     if len(keep) < 2:
         raise MeasureError("no record after the second start")
@@ -650,8 +680,8 @@ def vddh_late(directory):
     if arrived + 1e-3 > time[-1]:
         raise MeasureError("the record ends before 1 ms after vddh arrived")
     return [
-        ("stray_pc", integrate_abs(time, current, time[0], time[-1]) * 1e12),
-        ("sources_pc", integrate_abs(time, sources_current(current, short), time[0], time[-1]) * 1e12),
+        ("stray_pc", charge_magnitude(time, current, time[0], time[-1]) * 1e12),
+        ("sources_pc", charge_magnitude(time, sources_current(current, short), time[0], time[-1]) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, arrived + 1e-3)) * 1e3),
     ]
 
@@ -674,8 +704,8 @@ def vddh_dropout(directory):
         raise MeasureError("the record ends before 1 ms after vddh came back")
     sources = sources_current(current, short)
     return [
-        ("cut_pc", -integrate(time, sources, fall, time[-1], lambda v: min(v, 0.0)) * 1e12),
-        ("stray_pc", integrate_abs(time, sources, back, time[-1]) * 1e12),
+        ("cut_pc", cathodic_charge(time, sources, fall, time[-1]) * 1e12),
+        ("stray_pc", charge_magnitude(time, sources, back, time[-1]) * 1e12),
         ("resid_mv", abs(interpolate(time, vdiff, back + 1e-3)) * 1e3),
     ]
 

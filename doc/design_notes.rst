@@ -486,10 +486,30 @@ vcn could not be pulled up without vddh (R25)
 A start-up state that reads "vddh good"
    A bandgap with a degenerate state would read "vddh good" while it has not
    started. The vddh detector compares the two branch tops of a resistor and
-   PNP network fed from a divider of vddh (1 and 8 vertical PNPs), which has no
-   state other than the one wanted, and its output stage reports good only once
-   the comparator's mirror carries current. A 0.8 pF filter holds back the
-   rising edge by a few microseconds, and a falling one passes at once.
+   PNP network fed from a divider of vddh (1 and 96 vertical PNPs), which has
+   no state other than the one wanted. Its comparator can report good only once
+   the comparator's mirror carries current and vbp is an NMOS threshold up, that
+   is with vddh above 1.9 to 2.2 V: without that lock the larger pair read good
+   near 0.9 V on a 1 V/ms ramp at ff_hot (0.92 V on vh_ok_h), where the PNPs
+   barely conduct and x1 and x2 nearly meet. A 0.8 pF filter, charged from a
+   1/6 device, holds back the rising edge by 3 to 12 us, so a wrong good of up
+   to 2 us while the core settles after en rises or on a 3 V/us ramp never
+   reaches the output; a falling edge passes at once.
+
+Trip spread by the comparator's offset
+   The first vddh detector (1 and 8 PNPs, a 20/10 pair on 1/8 loads) met 2.78 to
+   2.80 V at the corners, but x2 - x1 moved only 33 mV for each volt of vddh,
+   so every millivolt of input offset moved the trip by 30 mV: 30 mismatch
+   samples at tt spread it from 2.641 to 2.942 V (sigma 79 mV), and a die
+   tripping above 3.0 V would never run at the lowest rail. Loads of 2/16 gave
+   59 mV but let vh_ok_h reach 1.4 to 1.9 V on slow ramps. The detector now has
+   1 and 96 PNPs (118 mV of delta VBE, 61 mV per volt at the comparator), a pair
+   of two 40/6 a side and loads of two 4/16 in series, and sigma is 15.0 to
+   15.6 mV with 20 samples at each corner. On the way, 1 and 24 of the large
+   W3p40 PNPs with doubled core resistors spread the trip from 2.63 to 2.93 V
+   over the corners and let the slower core read good on a fast ramp; a weaker
+   second stage to flip earlier moved the trip to 2.84 V at ff_hot or never read
+   good, because only 0.22 V separates c2 from the tail there.
 
 Missing-clock detector's threshold
    The first timer charged a capacitor towards the threshold of a wide NMOS,

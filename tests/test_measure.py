@@ -331,9 +331,11 @@ def test_collapse_missing_column(tmp_path):
         measure.collapse(str(tmp_path))
 
 
-def clockstop_rows(stop=103e-6, tail=0.0, tail_sign=-1, end=308e-6):
+def clockstop_rows(stop=103e-6, tail=0.0, tail_sign=-1, end=308e-6, early=None):
     """A 1 MHz clock until stop, the phase current until the trip 2 us later, then the short
-    returning 15 nC through the ret pin; tail is a source current left on after the trip."""
+    returning 15 nC through the ret pin; tail is a source current left on after the trip.
+    vddl_ok falls at the trip, or at early while the clock still runs."""
+    trip = stop + 2e-6 if early is None else early
     rows = []
     for k in range(int(end / 20e-9) + 1):
         t = k * 20e-9
@@ -344,11 +346,12 @@ def clockstop_rows(stop=103e-6, tail=0.0, tail_sign=-1, end=308e-6):
             returned = 150e-6 * math.exp(-(t - stop - 2e-6) / 100e-6)
             current, short = -returned, returned
             current += tail_sign * tail
-        rows.append((t, current, short, clk, VDDL))
+        ok = 0.0 if t >= trip else VDDL
+        rows.append((t, current, short, clk, VDDL, ok))
     return rows
 
 
-CLOCKSTOP = ["time", "i_load", "i_short", "clk", "vddl"]
+CLOCKSTOP = ["time", "i_load", "i_short", "clk", "vddl", "vddl_ok"]
 
 
 def test_clockstop_counts_sources_not_the_return(tmp_path):
@@ -358,6 +361,13 @@ def test_clockstop_counts_sources_not_the_return(tmp_path):
     assert result["last_edge_us"] == pytest.approx(103.0, abs=0.05)
     assert result["after_stop_nc"] == pytest.approx(310e-6 * 2e-6 * 1e9, rel=2e-2)
     assert result["returned_nc"] > 10
+    assert result["early_clears"] == 0
+
+
+def test_clockstop_counts_an_early_clear(tmp_path):
+    write(tmp_path, "clockstop.dat", CLOCKSTOP, clockstop_rows(early=60e-6))
+    result = figures(measure.clockstop(str(tmp_path)))
+    assert result["early_clears"] == 1
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
@@ -371,7 +381,7 @@ def test_clockstop_counts_a_source_left_on_either_sign(tmp_path, sign):
 def test_clockstop_missing_and_stopped(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.clockstop(str(tmp_path))
-    rows = [(t, i, s, 0.0, v) for t, i, s, c, v in clockstop_rows()]
+    rows = [(t, i, s, 0.0, v, o) for t, i, s, c, v, o in clockstop_rows()]
     write(tmp_path, "clockstop.dat", CLOCKSTOP, rows)
     with pytest.raises(measure.MeasureError):
         measure.clockstop(str(tmp_path))
@@ -759,3 +769,48 @@ def test_vddh_dropout_needs_the_dropout(tmp_path):
     write(tmp_path, "vddh_dropout.dat", VDDH_DROPOUT, rows)
     with pytest.raises(measure.MeasureError):
         measure.vddh_dropout(str(tmp_path))
+
+
+def ringing(steps=2000, step=0.2e-6, amplitude=12e-6, offset=0.0):
+    """A current that alternates in sign at every solver step around offset."""
+    time = [k * step for k in range(steps + 1)]
+    value = [offset + (amplitude if k % 2 else -amplitude) for k in range(steps + 1)]
+    return time, value
+
+
+def test_binned_charge_cancels_step_ringing():
+    time, value = ringing()
+    stop = time[-1]
+    assert measure.cathodic_charge(time, value, 0.0, stop) < 0.05e-12 * 400
+    assert measure.charge_magnitude(time, value, 0.0, stop) < 0.05e-12 * 400
+    # counting each point by its sign rectifies the same signal to about half its amplitude
+    rectified = -measure.integrate(time, value, 0.0, stop, lambda v: min(v, 0.0))
+    assert rectified > 1e-9
+
+
+def test_binned_charge_keeps_a_steady_leak_under_ringing():
+    time, value = ringing(offset=-10e-6)
+    stop = time[-1]
+    assert measure.cathodic_charge(time, value, 0.0, stop) == pytest.approx(10e-6 * stop, rel=1e-3)
+    assert measure.charge_magnitude(time, value, 0.0, stop) == pytest.approx(10e-6 * stop, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [-5e-6, 5e-6])
+def test_binned_charge_signs_in_both_orders(first):
+    time = [k * 0.1e-6 for k in range(2001)]
+    value = [first if t < 100e-6 else -first for t in time]
+    assert measure.cathodic_charge(time, value, 0.0, 200e-6) == pytest.approx(5e-6 * 100e-6, rel=2e-3)
+    assert measure.charge_magnitude(time, value, 0.0, 200e-6) == pytest.approx(5e-6 * 200e-6, rel=2e-3)
+
+
+def test_brownout_ringing_return_not_counted(tmp_path):
+    rows = brownout_rows(1.15, stuck=False)
+    ringed = []
+    for k, row in enumerate(rows):
+        t = row[0]
+        swing = 12e-6 if k % 2 else -12e-6
+        short = row[2] + (swing if t > 260e-6 else 0.0)
+        ringed.append((row[0], row[1], short) + row[3:])
+    write(tmp_path, "brownout.dat", BROWNOUT, ringed)
+    result = figures(measure.brownout(str(tmp_path)))
+    assert result["late_pc"] < 10
