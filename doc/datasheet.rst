@@ -22,7 +22,8 @@ between the blocks. In the standby and supply benches the sequencer is the kit's
 cells at transistor level: the flow's routed netlist in standby, a synthesised
 build in supply. The core's mirror row is judged on the core alone extracted
 with wire resistance and capacitance ("extracted (rc)"). The level-shifter and
-detector rows come from the bridge's schematic alone. Figures marked "model"
+vddl detector rows come from the bridge's schematic alone, and the clock and
+vddh detectors' own rows from their schematics alone. Figures marked "model"
 come from the real-number model, "RTL" and "routed netlist" from logic
 simulation of the sequencer. The run that made each figure is named beside it.
 
@@ -43,11 +44,13 @@ Ports
    * - iref
      - input
      - about 1 V
-     - 10 uA reference current sunk by the channel, also in standby
+     - 10 uA reference current sunk by the channel, also in standby, and
+       shunted to vss while vddh is absent
    * - clk
      - input
      - vddl
-     - 1 MHz clock, which must run whenever en is high
+     - 1 MHz clock, which must run whenever en is high; a clock that stops
+       ends the pulse
    * - en
      - input
      - vddl
@@ -134,37 +137,56 @@ ignored. The interphase gap is at least 2 cycles, because PRE settles the
 mirror before the anodic phase. From en rising to IDLE takes 1027 cycles, and
 the shortest short between two pulses is tsh + 1 cycles.
 
-The sequencer is cleared asynchronously whenever en is low or the vddl detector
-reports vddl low (it trips at 0.88 to 1.11 V with vddh at 3.0 V and 1.21 to
-1.44 V at 5.0 V, while the level shifters keep flipping down to 0.58 to 0.97 V),
-so every power-up passes through STANDBY and WAKE,
-also with en tied to vddl. WAKE keeps the electrode shorted for more than five
-time constants of the short with the bench load (1 kohm and 100 nF, about
-100 us) before a start is taken, so an aborted pulse leaves no charge for the
-next. The bias is powered down in STANDBY and has WAKE to start.
+Three detectors in the vddh domain supervise the channel. The vddl detector
+reports vddl too low for the level shifters; it trips at 0.88 to 1.11 V with
+vddh at 3.0 V and 1.21 to 1.44 V at 5.0 V, while the shifters keep flipping down
+to 0.58 to 0.97 V. The vddh detector reports vddh too low for a full-scale
+phase's compliance; it trips at 2.771 to 2.788 V over the corners (2.730 V at
+ff_hot at three sigma of mismatch) and releases 24 to 30 mV higher. The
+missing-clock detector reports a clock that has not changed for
+1.52 to 1.89 us while en is high; both clock edges reset it, and only a clock edge
+clears it. Their combination, ready_h, is active high, so it reads low whenever
+vddh is absent. While it is low, the DAC, the cathodic and anodic switches and
+the bias are forced off and the short on, whatever the level shifters held, and
+the sequencer is cleared through vddl_ok, a copy of ready_h on vddl. The
+sequencer is also cleared whenever en is low. Every clear is released
+synchronously, so every power-up, vddh dropout and clock pause passes through
+STANDBY and WAKE, also with en tied to vddl. WAKE keeps the electrode shorted
+for more than five time constants of the short with the bench load (1 kohm and
+100 nF, about 100 us) before a start is taken, so an aborted pulse leaves no
+charge for the next. The bias is powered down in STANDBY and has WAKE to start.
 
-The level shifters hold their state when both of their inputs are low. The vddl
-detector, in the vddh domain, forces the DAC, the cathodic and anodic switches
-and the bias off and the short on while vddl is low, whether vddh comes up
-first or vddl collapses during a phase.
-
-clk must run while en is high. A clock that stops during a phase leaves that
-phase running (about 64 nC flow in the clockstop bench before it ends). An
-on-time limit in the vddh domain is not designed yet.
+A stopped clock ends the phase within the detector's timeout and the force
+path's delay: at most 0.61 nC flows from the channel's sources after the last
+edge. The slowest clock that never trips the detector has its edges at most 1.52 us
+apart, the shortest timeout over the corners (ff_hot): about 330 kHz at 50 %
+duty and 460 kHz at 30 or 70 %, with no margin for jitter (clkdet bench,
+schematic).
+The vddh and missing-clock detectors draw nothing but leakage while en is low,
+and the vddh detector then reads low, so the switches are held in standby's
+state by force as well as by the logic.
+While vddh is absent the reference pin is shunted to vss; with vddh partly up
+(1.5 V) the shunt is off and the pin rises to the reference source's own
+compliance, so that source must stay at or below 5.5 V, the gate rating of the
+devices on iref.
 
 Performance
 -----------
 
 Figures are at vddh 3.0 V, code 31 and 100 us phases unless stated, from
 ``signoff run signoff/dilstim.toml`` in the clean-clone ``.ci/run`` of commit
-d6713c6 (1825 s on 8 cores: dilstim.toml 1624 s, core.toml 64 s). Mismatch
+771fbc0 (2700 s on 8 cores: dilstim.toml 2406 s, core.toml 95 s). Mismatch
 rows give the mean plus or minus three sigma of 20 fixed-seed samples at each
 corner. The corners are tt (27 C, vddl 1.8 V), ss_cold
 (-20 C, vddl 1.62 V, resistors and capacitors high), ff_hot (85 C, vddl
 1.98 V, low) and fs_cold (fs, -20 C, vddl 1.62 V, high); the standby rows run
 each corner at 85 C. The Source column says what was simulated: "extracted
 (c)" is the channel with the drawn core extracted with capacitance, the other
-blocks as schematics.
+blocks as schematics. Benches whose clock runs throughout and is not under test
+hold a stand-in for the missing-clock detector, its bias branch at transistor
+level and its output reading good ("clock detector stand-in"), because the
+transistor block's switching made a pulse run 3.6 times as long; the clock
+benches hold the transistor block.
 
 Whole channel:
 
@@ -181,20 +203,20 @@ Whole channel:
      - 29.45 to 32.55 nC
      - 31.19 nC
      - tt
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Charge per phase, anodic (function)
      - 27.9 to 34.1 nC
      - 30.99 to 31.30 nC
      - fs_cold, ff_hot
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Charge imbalance (Qc - Qa)/Qc, no trim (imbalance)
      - within 1.5 % (stretch 0.75 %)
-     - +0.61 %, -0.51 %
+     - +0.57 %, -0.59 %
      - ss_cold
-     - extracted (c), mismatch
+     - extracted (c), clock detector stand-in, mismatch
    * - DNL, codes 0 to 31 (dnl)
      - 0.5 LSB (stretch 0.25 LSB)
-     - 0.201 LSB
+     - 0.143 LSB
      - ss_cold
      - extracted (c), mismatch
    * - Current change, electrode 0.7 V from either rail, sink and source (compliance)
@@ -204,24 +226,24 @@ Whole channel:
      - extracted (c)
    * - Settling to 1 % after each phase edge (settling)
      - 2 us
-     - 0.071 us
+     - 0.073 us
      - fs_cold
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Settling at code 1, 3.0 and 5.0 V (settling_code1)
      - 2 us
-     - 0.143 us
-     - ff_hot, 5.0 V
-     - extracted (c)
+     - 0.140 us
+     - fs_cold, 5.0 V
+     - extracted (c), clock detector stand-in
    * - Imbalance at code 1, 3.0 and 5.0 V, no mismatch (imbalance_code1)
      - within 0.3 %
      - -0.122 %
      - ff_hot, 5.0 V
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Imbalance with 10 us phases, 3.0 and 5.0 V, no mismatch (imbalance_short_phase)
      - within 0.3 %
      - +0.081 %
      - ss_cold, 3.0 V
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Mirror output against input, output at vddh - 0.7 V and mid-rail (mirror_ratio)
      - within 0.05 %
      - -0.024 %
@@ -234,79 +256,149 @@ Whole channel:
      - extracted (c)
    * - Active supply, IDLE and CATH, 5.0 V (active_current)
      - 120 uA
-     - 37.6 uA
+     - 46.8 uA
      - tt
-     - extracted (c), synthesised sequencer at transistor level
+     - extracted (c), synthesised sequencer and clock detector at transistor level
    * - Standby supply, en low, 85 C (standby_current)
      - 1 uA
-     - 0.171 uA
+     - 0.172 uA
      - ff_hot
-     - extracted (c), routed sequencer at transistor level
+     - extracted (c), routed sequencer and clock detector at transistor level
    * - Standby supply, en low, 85 C, 5.0 V (standby_5v)
      - 1 uA
-     - 0.337 uA
+     - 0.340 uA
      - ff_hot, 5.0 V
-     - extracted (c), routed sequencer at transistor level
+     - extracted (c), routed sequencer and clock detector at transistor level
    * - First pulse after power-up, error 2 us after its edge (startup)
      - 1 %
-     - 0.019 %
+     - 0.022 %
      - ff_hot
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Stray charge from power-up to the first start (startup_stray)
      - 10 pC
-     - 2.27 pC
+     - 2.26 pC
      - fs_cold
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - The first 60 us of that power-up (powerup_stray)
      - 10 pC
-     - 1.60 pC
+     - 1.58 pC
      - fs_cold
-     - extracted (c)
+     - extracted (c), transistor clock detector
    * - The same two with en tied to vddl (startup_tied, startup_tied_stray)
      - 1 %, 10 pC
-     - 0.019 %, 2.27 pC
+     - 0.020 %, 2.26 pC
      - ff_hot, fs_cold
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Electrode voltage 1 ms after a 2 us drop of en at the end of CATH (abort_residual)
      - 10 mV
      - 0.0009 mV
      - fs_cold
-     - extracted (c)
+     - extracted (c), clock detector stand-in
    * - Lowest electrode voltage through a pulse after that abort (abort_restart)
      - at least 0.7 V
-     - 0.851 V
+     - 0.850 V
      - ff_hot
-     - extracted (c)
-   * - Cathodic charge after vddl collapses 50 us into CATH (collapse_charge)
+     - extracted (c), clock detector stand-in
+   * - Cathodic charge from the sources after vddl collapses 50 us into CATH, 3.0 and 5.0 V (collapse_charge)
      - 1 nC
      - 0.69 nC
-     - ss_cold
-     - extracted (c)
+     - ss_cold, 3.0 V
+     - extracted (c), clock detector stand-in
    * - Electrode voltage 1 ms after that collapse (collapse_residual)
      - 10 mV
      - 0.0005 mV
-     - ss_cold
-     - extracted (c)
-   * - Cathodic charge after the phase end with vddl held at 1.1 or 1.3 V (brownout_charge)
+     - ss_cold, 3.0 V
+     - extracted (c), clock detector stand-in
+   * - Cathodic charge from the sources after the phase end with vddl held at 1.1 or 1.3 V (brownout_charge)
      - 1000 pC
-     - 2.04 pC
+     - 2.23 pC
      - ss_cold, 3.0 V, 1.1 V
-     - extracted (c)
+     - extracted (c), clock detector stand-in
+   * - The same with vddl falling in 50 ns to 0.6 V (brownout_fast_charge)
+     - 1000 pC
+     - 0.017 pC
+     - ss_cold, 5.0 V
+     - extracted (c), clock detector stand-in
    * - Electrode voltage 1 ms after that phase end (brownout_residual)
      - 10 mV
-     - 0.103 mV
+     - 0.098 mV
      - fs_cold, 3.0 V, 1.3 V
-     - extracted (c)
-   * - Charge after the clock stops 50 us into CATH (clock_stop), listed miss
+     - extracted (c), clock detector stand-in
+   * - Charge from the sources after the clock's last edge, 50 us into CATH or ANOD, 3.0 and 5.0 V (clock_stop)
      - 1 nC
-     - 64.2 nC, missed
-     - ff_hot
-     - extracted (c)
+     - 0.61 nC
+     - fs_cold, 5.0 V, CATH
+     - extracted (c), transistor clock detector
+   * - Clears while the clock still runs, in that bench (clock_stop_early)
+     - 0
+     - 0
+     - every corner
+     - extracted (c), transistor clock detector
+   * - Cathodic charge from the sources through a 5 us clock pause in CATH (clock_pause_charge)
+     - 1 nC
+     - 0.56 nC
+     - ss_cold
+     - extracted (c), transistor clock detector
+   * - Imbalance of the pulse after that pause and WAKE, 60 us phases (clock_pause_restart)
+     - within 0.3 %
+     - -0.218 %
+     - ss_cold
+     - extracted (c), transistor clock detector
+   * - Imbalance with a 30 % and a 70 % duty clock, 10 us phases (clock_duty)
+     - within 0.3 %
+     - +0.068 %
+     - ff_hot, 30 %
+     - extracted (c), transistor clock detector
+   * - Charge through the electrode with vddh and ret late, a start before them (vddh_late_charge)
+     - 10 pC
+     - 2.17 pC
+     - fs_cold, 5.0 V
+     - extracted (c), clock detector stand-in
+   * - Electrode voltage 1 ms after the late vddh arrived (vddh_late_residual)
+     - 10 mV
+     - 0.000003 mV
+     - fs_cold, 3.0 V
+     - extracted (c), clock detector stand-in
+   * - Charge from the sources once vddh is back from a dropout in CATH (vddh_dropout_charge)
+     - 10 pC
+     - 0.073 pC
+     - ff_hot, 3.0 V
+     - extracted (c), clock detector stand-in
+   * - Cathodic charge from the sources from the start of that dropout (vddh_dropout_cut)
+     - 1000 pC
+     - 822 pC
+     - ss_cold, 5.0 V
+     - extracted (c), clock detector stand-in
+   * - Electrode voltage 1 ms after vddh is back (vddh_dropout_residual)
+     - 10 mV
+     - 0.0004 mV
+     - fs_cold, 3.0 V
+     - extracted (c), clock detector stand-in
+   * - Anodic charge, vddh 30 mV above the vddh detector's trip (low_vddh_function)
+     - 27.9 to 34.1 nC
+     - 30.99 to 31.30 nC
+     - fs_cold, ff_hot
+     - extracted (c), clock detector stand-in
+   * - Imbalance, vddh 30 mV above that trip, no mismatch (low_vddh_imbalance)
+     - within 1.5 %
+     - +0.012 %
+     - ss_cold
+     - extracted (c), clock detector stand-in
+   * - vddl_ok with vddh at 0 and 1.5 V, vddl, en and clock up (ready_without_vddh)
+     - 0.1 vddl
+     - 5.6e-9 vddl
+     - ff_hot, 1.5 V
+     - extracted (c), transistor clock detector
+   * - v(iref) with vddh at 0, vddl and en up (iref_without_vddh)
+     - 1.5 V
+     - 0.024 V
+     - fs_cold
+     - extracted (c), transistor clock detector
    * - Model against transistors, worse phase's charge (model_agreement)
      - 1 %
-     - 0.027 %
+     - 0.028 %
      - fs_cold
-     - model against extracted (c)
+     - model against extracted (c), clock detector stand-in
 
 Bridge alone:
 
@@ -334,15 +426,72 @@ Bridge alone:
      - 104 mV
      - fs_cold
      - schematic, mismatch
+   * - The same at vddh 2.73 V, the vddh detector's lowest trip (trip_margin_low_vddh)
+     - at least 50 mV
+     - 53.3 mV
+     - fs_cold
+     - schematic, mismatch
    * - 1.62 V less the detector trip, 5.0 V, mean - 3 sigma (trip_headroom)
      - at least 100 mV
      - 172 mV
      - fs_cold
      - schematic, mismatch
-   * - The same two without mismatch, 3.0 and 5.0 V (trip_margin_corners, trip_headroom_corners)
+   * - The same three without mismatch, 2.73, 3.0 and 5.0 V (trip_margin_corners, trip_headroom_corners)
      - 50 mV, 100 mV
-     - 133 mV, 183 mV
+     - 85.0 mV at 2.73 V, 183 mV
      - fs_cold
+     - schematic
+
+Supervision blocks alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 14 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Clock detector timeout, clock stopped high and low, 3.0 and 5.0 V (clock_timeout, clock_timeout_max)
+     - 1.2 to 2.4 us
+     - 1.52 to 1.89 us
+     - ff_hot, ss_cold
+     - schematic
+   * - Trips with a 1 MHz clock at 30 % and 70 % duty (clock_detector_duty)
+     - 0
+     - 0
+     - every corner
+     - schematic
+   * - Releases while the clock stays stopped (clock_detector_retrips)
+     - 0
+     - 0
+     - every corner
+     - schematic
+   * - vddh detector trip, vddh falling at 0.1 V/ms (vddh_trip)
+     - 2.7 to 2.9 V
+     - 2.771 to 2.788 V
+     - ff_hot, ss_cold
+     - schematic
+   * - vddh detector release, vddh rising (vddh_release)
+     - 2.7 to 2.9 V
+     - 2.796 to 2.817 V
+     - ff_hot, ss_cold
+     - schematic
+   * - The trip and the release, mean +/- 3 sigma (vddh_trip_mismatch, vddh_release_mismatch)
+     - 2.7 to 2.9 V
+     - 2.730 V, 2.869 V
+     - ff_hot, ss_cold
+     - schematic, mismatch
+   * - Highest vh_ok_h on a vddh ramp to 2.6 V at 3 V/us and 1 V/ms (vddh_ramp)
+     - 0.3 V
+     - 0.147 V
+     - ss_cold
+     - schematic
+   * - vddh through the trip at 1 V/us to vh_ok_h low (vddh_detector_delay)
+     - 1 us
+     - 0.77 us
+     - ss_cold
      - schematic
 
 Sequencer logic (the flow's slack at its own slow and fast corners):
@@ -386,18 +535,21 @@ The drawn core alone, extracted (rc), from ``signoff run signoff/core.toml`` in
 the same CI run: the mirror error (I(pout) - I(pin))/I(pin) at full scale is
 +0.54 % / -0.51 % at tt (limit 1.5 %, stretch 0.75 %, core_mirror).
 
-The pulse, brownout, collapse and clockstop benches run a bench build of the
-sequencer with a 32-cycle WAKE (benches/seq_wake32.sp), and the supply bench
+The pulse, duty, lowvddh, brownout, collapse, clockstop, clockpause, vddh_late
+and vddh_dropout benches run a bench build of the sequencer with a 32-cycle WAKE
+(benches/seq_wake32.sp), and the supply bench
 the same build synthesised as kit cells (``make gate``), with the
 electrode held on ret at the operating point as the product's STANDBY short
 holds it; the wake, wake_tied and abort benches run the product's 1024 cycles
 (doc/design_notes.rst, "Pulse run time and the WAKE").
 
 The imbalance, DNL, compliance, settling, booster, supply, standby, start-up,
-model-agreement, sequencer and flow rows are the specification's. The rows on en tied to vddl, the level shifters,
-the detector's trip, the abort, the vddl collapse and brown-out, code-1 and
-short-phase imbalance, code-1 settling, standby at 5.0 V and the mirror ratio
-are the project's own, from the design review.
+model-agreement, sequencer and flow rows are the specification's. The rows on en
+tied to vddl, the level shifters, the detector's trip, the abort, the vddl
+collapse and brown-out, code-1 and short-phase imbalance, code-1 settling,
+standby at 5.0 V, the mirror ratio and the supervision (the clock and vddh
+detectors, the clock stop and pause, the duty cycles, a late or failing vddh,
+vddl_ok and iref without vddh) are the project's own, from the design review.
 
 Supply
 ------
@@ -419,9 +571,12 @@ transistor level, so both count the logic's leakage and switching current. In
 standby the clock keeps running; the clock gate holds the sequencer's own clock
 still, and what the logic draws from vddl is the leakage of its cells and the
 clock's input cells switching. In the CI run named under Performance the
-standby bench drew 0.012 to 0.160 uA from vddl over the corners at 85 C (most
-at ff_hot), and the supply bench 37.6 uA in all at tt and 5.0 V, where the
-co-simulated sequencer had read 36.9 uA (CI run of cccd6fa).
+standby bench drew 0.012 to 0.159 uA from vddl over the corners at 85 C (most
+at ff_hot), and the supply bench 46.8 uA in all at tt and 5.0 V. The supply
+bench holds the transistor clock and vddh detectors too: before them it read
+37.6 uA (CI run of d6713c6). The vddh detector draws 5 to 9 uA from vddh with en
+high (vhdet bench at 5.0 V, most at ff_hot) and the clock detector about 2 uA;
+with en low both draw only leakage, 1.7 nA and 1.8 nA at most (ff_hot, 5.0 V).
 
 In standby the reference keeps flowing into iref from its own supply, through a
 path to vss that draws nothing from vddh. The datasheet's standby figure
@@ -458,6 +613,10 @@ electrode, a Norton source ``i = i_norton - g_norton (v_elec - v_norton)``:
      - 0
      - 0
      - (none: the electrode is open)
+
+The model has no supply or clock supervision. Its vddl_ok input stands for
+ready_h, and a chip simulation that stops the clock or drops a supply must drive
+it low.
 
 model/dilstim_randles.sv is the bench load (Rs 1 kohm, Cdl 100 nF, Rp
 10 Mohm) driven by that source. Between two changes of the source it
@@ -646,11 +805,8 @@ pulse run took ten times as long (doc/design_notes.rst).
 Limits of this release
 ----------------------
 
-The clock-stop case (clock_stop) is a listed miss in ``signoff/pending``:
-nothing ends a phase when clk stops with en high, and the on-time limit in the
-vddh domain is not designed yet. The booster's small-step overshoot does not
-agree with its phase margin within 5 degrees at tt (a project check, listed in
-the same file). The gradient rows of the drawn core stand open because the
+The booster's small-step overshoot does not agree with its phase margin within
+5 degrees at tt (a project check, listed in ``signoff/pending``). The gradient rows of the drawn core stand open because the
 sign-off command cannot apply a per-device gradient to its flat netlist; the
 same case runs as a project test. ngspice has no periodic noise analysis, and
 this datasheet gives no noise figure.

@@ -554,6 +554,50 @@ The vddl detector's ramp capacitor no longer matters at power-up
    powerup_stray is now tests/faults/force_polarity.patch, which gates the
    shifters' force devices from ready_h in place of force_h (660 pC at tt).
 
+CI time with the supervision
+   The clean-clone ``.ci/run`` of commit 771fbc0 took 2700 s (45 min) on 8
+   cores against 1825 s before the supervision: dilstim.toml 2406 s and
+   core.toml 95 s. The benches of dilstim.toml took about 19,100 s of run time
+   in all (from each run's files), of which the clock benches on the
+   transistor detector took clockstop 3178 s (16 runs, up to 687 s at ss_cold
+   and fs_cold with vddh 5.0 V), clockpause 615 s and duty 305 s, and the other
+   new benches about 3,900 s (vhdet, vddh_late, vddh_dropout, novddh, lowvddh,
+   the added trip, brownout and collapse runs). The plan's 30 minutes is not
+   held. The cases that cost most are the ones the review asked for at every
+   corner and both vddh ends; the clock benches cannot take a larger trtol
+   (see above), and the duty, clockpause and vddh mismatch rows already run at
+   their binding corners only.
+
+Mismatch rows moved with no change to their blocks
+   With no change to the DAC, the sink or the mirror, the imbalance row went
+   from +0.61 / -0.51 % to +0.57 / -0.59 % and the DNL row from 0.201 to
+   0.143 LSB (ss_cold, 20 samples) once the supervision's devices were in the
+   netlist. The likely cause, not checked device by device, is that the kit's
+   mismatch draws of a fixed-seed sample are taken in netlist order, so the
+   added devices gave every sample a different draw; the change is within the
+   spread of a 20-sample estimate of three sigma.
+
+Ringing of the closed short counted as charge
+   The first CI run of the supervision read 4.94 nC of late cathodic charge in
+   the brownout bench at fs_cold, 3.0 V, vddl held at 1.3 V, where the pulse
+   had ended by its count. The current in the channel's ret lead alternated
+   between about +12 and -12 uA from one solver step to the next through the
+   millisecond after the pulse, with the short closed: trapezoidal ringing of
+   that stiff loop at trtol 3. The same case on the channel of commit 3f9c58b,
+   before the supervision, with a meter added in its ret lead, alternates the
+   same way (+12.2, -11.9 and +11.8 uA at 300, 350 and 399 us). Counting each
+   point of the sources' current by its sign rectified it. The benches'
+   charges of the sources are now the net charge of each microsecond from the
+   signed integral, counted by sign or by magnitude bin by bin, and the data
+   of that run read 1.07 pC.
+
+The clock detector misses edges at trtol 7
+   With the clockstop bench at ngspice's own trtol of 7 the steps crossed clock
+   edges, the transistor detector tripped 5 and 8 times while the clock still
+   ran, and the bench read 0.00003 nC after the stop, a pass. The bench keeps
+   trtol 3, and its row clock_stop_early counts clears of the sequencer before
+   the clock's last edge.
+
 Simulation traps
 ----------------
 

@@ -28,10 +28,10 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        about 1.2 V.
      - wake bench with vddl 20 us after vddh and the latches set by ``.ic``
        to their driving states (row startup_stray); its first 60 us as the
-       powerup bench (row powerup_stray, 1.07 to 1.60 pC over the corners),
-       which catches the planted fault of a detector without its ramp
-       capacitor (73 pC at ss_cold, 126 pC at tt); collapse bench (rows
-       collapse_charge and collapse_residual).
+       powerup bench (row powerup_stray, 1.06 to 1.58 pC over the corners),
+       which catches the planted fault force_polarity (582 to 768 pC); collapse
+       bench (rows collapse_charge and collapse_residual, vddh 3.0 and
+       5.0 V).
    * - R2
      - CI time. Stepping DNL codes by alterparam needs a reset for each code,
        and every reset parses the kit's models again. The pulse bench runs 63
@@ -111,9 +111,9 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - If clk stops 50 us into CATH, the registered outputs hold the phase and
        about 120 nC flows.
      - medium
-     - clk must run while en is high, as the datasheet states. An on-time
-       limit in the vddh domain is not designed yet.
-     - clockstop bench (row clock_stop), a listed miss.
+     - A missing-clock detector ends the phase within its timeout (R18 and
+       R26 to R28 below).
+     - clockstop bench (row clock_stop, at most 0.61 nC).
    * - R11
      - Gating the clock with the en input makes the flow's report_checks from
        that input never end.
@@ -251,12 +251,151 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
      - sequencer bench: a strobe held for 50 cycles gives one pulse, and a
        2-cycle strobe is caught.
 
+Supply and clock supervision
+----------------------------
+
+The review of the drawn core (R17 to R20) and the review of the supervision
+plan that answered it (R23 to R28) found the cases below. Figures are from the
+clean-clone ``.ci/run`` of commit 771fbc0 unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - With vddh absent or late while vddl, en and clk run, vddl_ok (an
+       inverter on vddl driven from the vddh domain, where every node sits at
+       0 V) read high: the sequencer left STANDBY on vddl alone and took a
+       start, the cathodic current peaked at 677 uA as vddh arrived, and the
+       pulse read -6.9 %. The reference's only path to vss ran through a
+       switch gated by vddh, so iref rose to its source's supply.
+     - high
+     - ready_h, active high in the vddh domain, is the NAND of the vddl
+       detector, a vddh detector and a missing-clock detector, inverted; it
+       forces the shifters and, through a non-inverting copy on vddl
+       (vddl_ok), clears the sequencer. A vddl-side inverter driven by vddh
+       shunts iref to vss while vddh is absent (R25).
+     - vddh_late bench: vddl, en and the clock from zero, a start at 48 us,
+       vddh and ret from 55 to 65 us (rows vddh_late_charge, 1.52 to 2.17 pC, and
+       vddh_late_residual); vddh_dropout bench: vddh and ret fall out 50 us
+       into CATH for 20 us (rows vddh_dropout_charge, at most 0.073 pC,
+       vddh_dropout_cut, 210 to 822 pC, the most at ss_cold, 5.0 V, and vddh_dropout_residual); every
+       corner, vddh 3.0 and 5.0 V.
+   * - R18
+     - A planned on-time limit must allow the longest phase, 255 us, while
+       clock_stop allows 3.2 us at 311 uA after the last edge; the row also
+       counted the short's wanted return of the charge delivered before the
+       stop.
+     - medium
+     - dilstim_clkdet, a missing-clock detector in the vddh domain: two
+       ramps, each reset by one clock level, into a threshold stack near its
+       zero-temperature-coefficient point. It times out in 1.52 us (ff_hot) to 1.89 us (ss_cold) and
+       forces the switches and clears the sequencer through ready_h.
+     - clockstop bench, the clock stopped 50 us into CATH and into ANOD, every
+       corner, vddh 3.0 and 5.0 V (row clock_stop, 0.40 to 0.61 nC, the most at fs_cold, 5.0 V, stopped in CATH; row
+       clock_stop_early, no clear while the clock runs); the planted fault
+       clkdet_timer_capacitor.
+   * - R20
+     - brownout_charge could not fail wherever the detector tripped: its
+       window ran from the phase end to the next rise of the logic's shrt,
+       which the clear raises on the same edge. A switch left on behind the
+       closed short reads only a few millivolts on the electrode.
+     - medium
+     - brownout_charge counts the cathodic charge of the channel's sources
+       (electrode current plus the ret lead's) from the logic's phase end to
+       the end of the record; collapse runs at vddh 5.0 V too; a fast sag to
+       0.6 V, below every shifter's limit, leaves the turn-off to the force
+       path alone (row brownout_fast_charge).
+     - brownout and collapse benches; outside CI, the brownout bench at
+       ss_cold, 5.0 V, vddl falling in 50 ns to 0.6 V (``signoff sim
+       signoff/dilstim.toml brownout --corner ss_cold --at vdd=5.0 --at
+       vhold=0.6 --at sag=50n`` on a copy of b249335 with the nine pull-down
+       force devices of the shifters deleted from circuits/dilstim_bridge.sp,
+       its data read by benches/measure.py of 771fbc0) read 321.7 nC against
+       the 1000 pC limit, with the electrode 3.73 mV from ret after 1 ms,
+       under the 10 mV residual limit; the same case without the slip read
+       0 pC.
+   * - R23
+     - A vddl_ok pulled down by a device gated from the vddh domain reads
+       high with vddh at 0, exactly as before; during a slow vddh ramp the
+       vddl detector's off_hb follows vddh from about 1 V.
+     - high
+     - ready_h is active high and reads 0 while vddh is absent or ramping;
+       vddl_ok copies it on vddl, its first inverter's threshold above 1 V.
+     - novddh bench: vddl_ok below 0.1 vddl with vddh at 0 and at 1.5 V (row
+       ready_without_vddh, at most 5.6e-9 of vddl); the vddh_late bench.
+   * - R24
+     - "vddh too low to drive the switches" trips far too low: a full-scale
+       phase needs 2.64 V for its 0.7 V compliance, and the vddl detector's
+       margin over the shifters falls under 50 mV at 2.67 V.
+     - medium
+     - dilstim_vhdet, a vddh detector from a divider of like resistor units
+       and a 1 to 96 PNP comparator network, which trips at 2.771 to 2.788 V over the corners and
+       releases 24 to 30 mV higher.
+     - vhdet bench, every corner (rows vddh_trip and vddh_release) and 20
+       mismatch samples at ss_cold and ff_hot (vddh_trip_mismatch and
+       vddh_release_mismatch, mean plus or minus three sigma, trip at least 2.730 V at ff_hot, release at most 2.869 V at ss_cold);
+       trip_margin at vddh 2.73 V, the detector's lowest trip (row
+       trip_margin_low_vddh, 53.3 mV at fs_cold; 85.0 mV without mismatch; trip_margin_corners); lowvddh
+       bench, a full-scale pulse 30 mV above the trip that a copy of the
+       detector finds in the same run (rows low_vddh_function and
+       low_vddh_imbalance, 30.99 to 31.30 nC and +0.005 to +0.012 %); the planted fault vhdet_trim_digit.
+   * - R25
+     - Rewiring the reference unit's series switch alone leaves iref without
+       a DC path: the reference cascode's gate bias and its standby tie need
+       vddh too.
+     - medium
+     - vddh_gone, an inverter on vddl driven by vddh, shunts iref to vss
+       through an NMOS while vddh is absent. A pull-up of vcn from vddl was
+       tried and failed: the vcn generator's PMOS drains clamp vcn a diode
+       drop above the 0 V n-well (doc/design_notes.rst).
+     - novddh bench with vddh at 0, vddl and en up (row iref_without_vddh,
+       0.020 to 0.024 V).
+   * - R26
+     - Counting charge by the running phase's sign fails a correct circuit
+       when the clock stops in ANOD, because the short's return of the net
+       cathodic charge has the anodic sign; ending the window on the logic's
+       shrt makes the row blind to a switch left on.
+     - medium
+     - The clockstop bench meters the ret lead, and the row counts the
+       electrode current plus the ret lead's current, by magnitude, from the
+       last clock edge to the end of the record.
+     - clockstop bench, CATH and ANOD, every corner, vddh 3.0 and 5.0 V (row
+       clock_stop).
+   * - R27
+     - An enable from en_h, which the force path drives low, would reset the
+       timer and release the channel every few microseconds while the clock
+       is stopped; a gated clock input would never see the clock return.
+     - medium
+     - The detector's enable is the en pin on the vddl side, its clock input is
+       gated by that pin only, and only a clock edge clears a trip.
+     - clockpause bench: the clock stopped for 5 us in CATH and running again,
+       a second pulse after WAKE (rows clock_pause_charge, 0.54 to 0.56 nC, and
+       clock_pause_restart, -0.12 to -0.22 %); clkdet bench (row
+       clock_detector_retrips, no release while the clock is stopped).
+   * - R28
+     - Every bench clock had 50 % duty, so a detector timing out at 0.55 us
+       would pass every row and clear the channel on every cycle of a 70 %
+       duty clock.
+     - low
+     - A timeout of 1.2 to 2.4 us at every corner and both vddh ends, with
+       resets on both edges.
+     - clkdet bench (rows clock_timeout and clock_timeout_max, every corner,
+       vddh 3.0 and 5.0 V; clock_detector_duty, 1 MHz at 30 and 70 % duty);
+       duty bench, a full-scale pulse through the transistor detector at 30
+       and 70 % duty (row clock_duty, +0.066 to +0.068 % at ff_hot).
+
 Planted faults
 --------------
 
 Each planted fault is a patch under tests/faults/ that ``signoff run`` applies
 to a copy of the project; the row named must then fail. Figures with the
-fault are from the faults stage of the clean-clone CI run of commit d6713c6.
+fault are from the faults stage of the clean-clone CI run of commit 771fbc0.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +407,17 @@ fault are from the faults stage of the clean-clone CI run of commit d6713c6.
    * - sink_compensation_decimal
      - booster compensation capacitor 2.5 um a side in place of 25 um
      - booster_pm, 22.3 deg at ff_hot (16 of 24 runs under 55 deg)
-   * - detector_ramp_capacitor
-     - the vddl detector's ramp capacitor left out
-     - powerup_stray, 71 to 173 pC over the corners
+   * - force_polarity
+     - the level shifters' pull-down force devices gated from ready_h in
+       place of force_h
+     - powerup_stray, 582 to 768 pC over the corners
+   * - clkdet_timer_capacitor
+     - the clock detector's two timing capacitors 4.4 um a side in place of
+       13.8 um
+     - clock_timeout, 0.31 to 0.35 us at every corner and both vddh ends
+   * - vhdet_trim_digit
+     - the vddh detector's trim resistor 136 um long in place of 36 um
+     - vddh_trip, 2.943 to 2.952 V over the corners
    * - bias_reference_length
      - the bias reference unit 3 um long where the DAC units are 3.6 um
      - function_typical, 26.18 nC at tt; it also moves the model's unit
@@ -285,6 +432,13 @@ fault are from the faults stage of the clean-clone CI run of commit d6713c6.
      - one input and one output unit of the mirror exchanged in the layout
        script
      - the gradient step's core case in tests/test_gradient.py, the test fails with "mirror error under the gradient"
+
+The planted fault detector_ramp_capacitor, the vddl detector's ramp capacitor
+left out, is no longer caught. While en is low the vddh detector reads low, so
+ready_h forces the shifters from the first volts of vddh whatever the vddl
+detector's node does: ``signoff sim signoff/dilstim.toml powerup --corner tt``
+on a copy of 3441c98 with that patch read 1.30 pC against the 10 pC of
+powerup_stray, where it had read 71 to 173 pC. force_polarity takes its place.
 
 The model_agreement row was run once outside CI against a slip in the model
 itself: model/dilstim_model.sv summing i_bit[k] for k below 4 only, so bit 4

@@ -14,6 +14,7 @@ the balance depends only on the mirror and on output impedance.
            |                 +-- pout --> bridge S_anout --> elec <-- bridge S_cath <----+
            |                                                elec -- bridge S_short -- ret
  clk start en code tph tgap tsh --> seq (SystemVerilog) --> bridge level shifters (1.8 V to vddh)
+ vddl detector, vddh detector, clock detector --> ready_h --> shifters forced off, vddl_ok clears seq
 ```
 
 Every pulse runs cathodic, interphase gap, anodic, then a short of the electrode to the
@@ -26,8 +27,8 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst), the sizing is argued in
 ## Results
 
 The channel's figures come from `signoff run signoff/dilstim.toml`, and the drawn core's from
-`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit d6713c6 (1825 s on
-8 cores: dilstim.toml 1624 s, core.toml 64 s). The tool leaves each whole table in
+`signoff run signoff/core.toml`, in one clean-clone `.ci/run` of commit 771fbc0 (2700 s on
+8 cores: dilstim.toml 2406 s, core.toml 95 s). The tool leaves each whole table in
 `build/signoff/NAME/spec/table.md`. Channel benches run at vddh 3.0 V and code 31 unless
 stated, at tt, ss_cold, ff_hot and fs_cold. "Extracted (c)" marks a figure of the whole
 channel with the drawn core (DAC array and PMOS mirror) extracted from its layout with
@@ -42,34 +43,39 @@ fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Charge imbalance, 3 sigma (imbalance) | within 1.5 % (stretch 0.75 %) | +0.61 % / -0.51 % | ss_cold | extracted (c), mismatch |
-| DNL, 3 sigma (dnl) | 0.5 LSB (stretch 0.25) | 0.201 LSB | ss_cold | extracted (c), mismatch |
-| Extracted mirror error, 3 sigma (core_mirror) | within 1.5 % (stretch 0.75 %) | +0.54 % / -0.51 % | tt | extracted (rc), mismatch, core.toml |
+| Charge imbalance, 3 sigma (imbalance) | within 1.5 % (stretch 0.75 %) | +0.57 % / -0.59 % | ss_cold | extracted (c), mismatch |
+| DNL, 3 sigma (dnl) | 0.5 LSB (stretch 0.25) | 0.143 LSB | ss_cold | extracted (c), mismatch |
+| Extracted mirror error, 3 sigma (core_mirror) | within 1.5 % (stretch 0.75 %) | +0.55 % / -0.52 % | tt | extracted (rc), mismatch, core.toml |
 | Core DRC (Magic and KLayout) and LVS | 0 errors, match | 0, match (192 devices, 12 ports) | | layout, core.toml |
 | Charge per phase, typical (function_typical) | 29.45 to 32.55 nC | 31.19 nC | tt | extracted (c) |
 | Anodic charge per phase (function) | 27.9 to 34.1 nC | 30.99 to 31.30 nC | fs_cold, ff_hot | extracted (c) |
 | Charge imbalance, code 1, no mismatch (imbalance_code1) | within 0.3 % | -0.122 % | ff_hot, 5.0 V | extracted (c) |
 | Charge imbalance, 10 us phases (imbalance_short_phase) | within 0.3 % | +0.081 % | ss_cold, 3.0 V | extracted (c) |
-| Settling after each phase edge (settling, settling_code1) | 2 us | 0.071 us, 0.143 us at code 1 | fs_cold, ff_hot 5.0 V | extracted (c) |
+| Settling after each phase edge (settling, settling_code1) | 2 us | 0.073 us, 0.140 us at code 1 | fs_cold, fs_cold 5.0 V | extracted (c) |
 | Compliance, 0.7 V from either rail (compliance) | 1 % | 0.052 % | ff_hot, 5.0 V | extracted (c) |
 | Booster phase margin (booster_pm) | 55 deg | 69.6 deg | ff_hot | extracted (c) |
-| Active supply, 5.0 V (active_current) | 120 uA | 37.6 uA | tt | extracted (c), synthesised sequencer at transistor level |
-| Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.171 uA; 0.337 uA at 5.0 V | ff_hot | extracted (c), routed sequencer at transistor level |
-| First pulse after power-up (startup) | 1 % | 0.019 % | ff_hot | extracted (c) |
-| Stray charge at power-up (startup_stray) | 10 pC | 2.27 pC | fs_cold | extracted (c) |
-| The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.019 %, 2.27 pC | ff_hot, fs_cold | extracted (c) |
+| Active supply, 5.0 V (active_current) | 120 uA | 46.8 uA | tt | extracted (c), synthesised sequencer and detectors at transistor level |
+| Standby, 85 C (standby_current, standby_5v) | 1 uA | 0.172 uA; 0.340 uA at 5.0 V | ff_hot | extracted (c), routed sequencer and detectors at transistor level |
+| First pulse after power-up (startup) | 1 % | 0.022 % | ff_hot | extracted (c) |
+| Stray charge at power-up (startup_stray) | 10 pC | 2.26 pC | fs_cold | extracted (c) |
+| The same two with en tied to vddl (startup_tied, startup_tied_stray) | 1 %, 10 pC | 0.020 %, 2.26 pC | ff_hot, fs_cold | extracted (c) |
 | Electrode 1 ms after an abort (abort_residual) | 10 mV | 0.0009 mV | fs_cold | extracted (c) |
-| Lowest electrode voltage in the pulse after an abort (abort_restart) | at least 0.7 V | 0.851 V | ff_hot | extracted (c) |
-| Charge after vddl collapses in CATH (collapse_charge) | 1000 pC | 690 pC | ss_cold | extracted (c) |
-| Charge after vddl sags and holds at 1.1 or 1.3 V (brownout_charge) | 1000 pC | 2.04 pC | ss_cold, 3.0 V, 1.1 V | extracted (c) |
-| Detector trip above the shifters' limit, 3 sigma (trip_margin) | at least 50 mV | 104 mV | fs_cold, 3.0 V | schematic, mismatch |
+| Lowest electrode voltage in the pulse after an abort (abort_restart) | at least 0.7 V | 0.850 V | ff_hot | extracted (c) |
+| Charge from the sources after vddl collapses in CATH, 3.0 and 5.0 V (collapse_charge) | 1000 pC | 691 pC | ss_cold, 3.0 V | extracted (c) |
+| Charge from the sources after vddl sags and holds at 1.1 or 1.3 V, or falls in 50 ns to 0.6 V (brownout_charge, brownout_fast_charge) | 1000 pC | 2.23 pC, 0.017 pC | ss_cold | extracted (c) |
+| Detector trip above the shifters' limit, 3 sigma (trip_margin, trip_margin_low_vddh) | at least 50 mV | 104 mV; 53.3 mV at vddh 2.73 V | fs_cold | schematic, mismatch |
 | Detector trip below 1.62 V, 3 sigma (trip_headroom) | at least 100 mV | 172 mV | fs_cold, 5.0 V | schematic, mismatch |
 | Level shifters not flipping, skew (bridge_flip, bridge_skew) | 0, 25 ns | 0, 1.88 ns | ss_cold | schematic |
 | Mirror ratio at vddh - 0.7 V and mid-rail (mirror_ratio) | within 0.05 % | -0.024 % | ss_cold | extracted (c) |
-| Clock stopped 50 us into CATH (clock_stop) | 1 nC | 64.2 nC, missed | ff_hot | extracted (c), listed miss |
+| Charge from the sources after the clock stops 50 us into CATH or ANOD, 3.0 and 5.0 V (clock_stop) | 1 nC | 0.61 nC | fs_cold, 5.0 V | extracted (c), transistor clock detector |
+| Clock paused 5 us in CATH, and the next pulse (clock_pause_charge, clock_pause_restart) | 1 nC, within 0.3 % | 0.56 nC, -0.218 % | ss_cold | extracted (c), transistor clock detector |
+| Clock detector timeout (clock_timeout, clock_timeout_max) | 1.2 to 2.4 us | 1.52 to 1.89 us | ff_hot, ss_cold | schematic |
+| vddh detector trip and release, 3 sigma (vddh_trip_mismatch, vddh_release_mismatch) | 2.7 to 2.9 V | 2.730 V, 2.869 V | ff_hot, ss_cold | schematic, mismatch |
+| vddh late or failing in CATH: charge, then 1 ms later (vddh_late_charge, vddh_dropout_charge, vddh_dropout_cut, residuals) | 10 pC, 10 pC, 1000 pC, 10 mV | 2.17 pC, 0.073 pC, 822 pC, 0.0004 mV | fs_cold, ff_hot, ss_cold | extracted (c) |
+| vddl_ok and v(iref) without vddh (ready_without_vddh, iref_without_vddh) | 0.1 vddl, 1.5 V | 5.6e-9 vddl, 0.024 V | ff_hot, fs_cold | extracted (c), transistor detectors |
 | Sequencer bench and reset test (sequencer_bench, sequencer_reset) | 0 failures, 0 unknown | 0, 0 | Icarus and Verilator | RTL and routed netlist |
 | Routed sequencer: violations, setup and hold slack (flow_violations, flow_setup_slack, flow_hold_slack) | 0, at least 0 ns | 0; 499.06 ns; 0.122 ns | ss_n40C_1v60, ff_100C_1v95 | routed netlist |
-| Model against transistors, worse phase's charge (model_agreement) | 1 % | 0.027 % | fs_cold | model against extracted (c) |
+| Model against transistors, worse phase's charge (model_agreement) | 1 % | 0.028 % | fs_cold | model against extracted (c) |
 
 Outside CI, on the channel with the extracted core (c): `make edge-mismatch` read -1.30 to
 +1.47 % imbalance at code 1 and -1.06 to +1.23 % at code 4 (ss_cold, 20 samples), and `make
@@ -93,13 +99,16 @@ The drawn core:
 It is 160.6 by 527.7 um, drawn by `layout/dilstim_core.tcl` from the kit's device generators
 (`make layout`); the plot comes from `layout/plot_layout.py` (`make layout-plot`).
 
-Not met, and printed by CI from `signoff/pending`: the clock-stop case, which is a listed miss
-until an on-time limit exists, and the booster's small-step overshoot (a project check). The
-core's gradient rows stand open because the sign-off command cannot apply a per-device gradient
-to its flat netlist; the same case runs as a project test. Five planted faults are caught:
-the booster's compensation, the vddl detector's ramp capacitor, the bias reference's length
-(which also moves the model's unit current), the sequencer's WAKE, and one input and one
-output unit of the mirror exchanged in the layout script. The faults stage of the same CI run read 22.3 deg, 173 pC, 26.18 nC, 992 failed checks and a failing gradient test (doc/design_review.rst).
+Not met, and printed by CI from `signoff/pending`: the booster's small-step overshoot (a
+project check). The core's gradient rows stand open because the sign-off command cannot apply
+a per-device gradient to its flat netlist; the same case runs as a project test. Seven planted
+faults are caught: the booster's compensation, the force path's polarity, the clock detector's
+timer, the vddh detector's trim, the bias reference's length (which also moves the model's unit
+current), the sequencer's WAKE, and one input and one output unit of the mirror exchanged in
+the layout script. The faults stage of the same CI run read 22.3 deg, 768 pC, 0.31 us,
+2.952 V, 26.18 nC, 992 failed checks and a failing gradient test (doc/design_review.rst).
+Benches whose clock runs throughout and is not under test hold a stand-in for the clock
+detector (doc/design_notes.rst); the clock benches hold the transistor block.
 
 ## Use
 
@@ -124,7 +133,7 @@ failed stands in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: dilstim_bias, dilstim_dac (typed out by scripts/gen_dac.py), dilstim_mirror, dilstim_core, dilstim_sink, dilstim_bridge (typed out by scripts/gen_bridge.py), and the levels dilstim_analog, dilstim (sequencer co-simulated) and dilstim_gl (sequencer as kit cells, typed out of the flow's netlist into build/gate by scripts/gen_seq_spice.py) |
+| circuits/ | one SPICE subcircuit a block: dilstim_bias, dilstim_dac (typed out by scripts/gen_dac.py), dilstim_mirror, dilstim_core, dilstim_sink, dilstim_bridge (typed out by scripts/gen_bridge.py), the clock detector dilstim_clkdet (with dilstim_clock_detector, its slot in the channel), the vddh detector dilstim_vhdet (typed out by scripts/gen_vhdet.py), and the levels dilstim_analog, dilstim (sequencer co-simulated) and dilstim_gl (sequencer as kit cells, typed out of the flow's netlist into build/gate by scripts/gen_seq_spice.py) |
 | rtl/ | the sequencer dilstim_seq, its clock gate and its d_cosim wrapper |
 | model/ | the real-number model dilstim_model with its Randles load, its pulse and train benches, the typical parameters, and records.py for the records outside CI |
 | flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and the flow bench |
