@@ -122,7 +122,7 @@ Shifters stopped flipping above the detector's trip
    5.0 V alike (trip bench).
 
 Input inverters on vddl
-   A thick-oxide PMOS in the shifters' input inverter (|VT| 1.05 V at sf -20 C)
+   A thick-oxide PMOS in the shifters' input inverter (threshold magnitude 1.05 V at sf -20 C)
    could not lift its output below vddl 0.92 V. The input inverters are 1.8 V
    devices. Their PMOS is 0.25 um long, because at 0.15 um it leaked 57 nA at ff
    85 C.
