@@ -470,6 +470,19 @@ vddl_ok read high without vddh (design review R17, R23)
    against a wide P (2/0.5), so a ready_h left floating on a partly powered
    vddh reads low.
 
+The vddh detector's trip and the vddl detector below it
+   The vddh detector trips at 2.771 to 2.788 V over the corners and releases
+   24 to 30 mV higher; with 20 mismatch samples its trip is at least 2.730 V
+   (ff_hot) and its release at most 2.869 V (ss_cold), mean plus or minus three
+   sigma (vhdet bench, CI run of 771fbc0). With vddh at 2.73 V, the lowest vddh
+   on which the channel runs, the vddl detector trips at 0.879 V (ff_hot),
+   0.947 V (tt), 1.007 V (ss_cold) and 1.059 V (fs_cold), 85 to 233 mV above
+   the highest vddl at which a level shifter stops flipping, and 53.3 mV at
+   fs_cold as mean less three sigma of 20 samples (trip bench, rows
+   trip_margin_corners and trip_margin_low_vddh). At 2.7 V the same margin read
+   48.7 mV, under the 50 mV row, which is why the row runs at the detector's
+   lowest trip and not at the bottom of its window.
+
 vcn could not be pulled up without vddh (R25)
    The first fix for the reference gave the reference unit a second series
    switch gated from vddl and tied vcn to iref through an NMOS gated from vddl.
