@@ -480,7 +480,7 @@ The vddh detector's trip and the vddl detector below it
    the highest vddl at which a level shifter stops flipping, and 53.3 mV at
    fs_cold as mean less three sigma of 20 samples (trip bench, rows
    trip_margin_corners and trip_margin_low_vddh). At 2.7 V the same margin read
-   48.7 mV, under the 50 mV row, which is why the row runs at the detector's
+   48.7 mV in the CI run of 2a332e2, under the 50 mV row, which is why the row runs at the detector's
    lowest trip and not at the bottom of its window.
 
 vcn could not be pulled up without vddh (R25)
