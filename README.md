@@ -119,7 +119,9 @@ Two commands do everything on a fresh machine:
 | `make` | builds the sequencer for d_cosim and runs the pulse bench at tt, printing the charges (qc_nc, qa_nc) and the imbalance (imb_pct) |
 | `make check` | CI's checks: the sequencer's OpenROAD flow (`make flow`), the sequencer benches around the model in Icarus and Verilator and on the routed netlist in Icarus (`make seq-test`), the routed netlist as SPICE (`make gate`), the drawn core (`make layout`), the project's own tests (pytest), and `signoff run` on each configuration in `signoff/`, with each configuration's elapsed time |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`.
+`.ci/run` installs what it needs (pytest in a virtual environment under build/venv, which sees
+the system's packages and comes first on its PATH), runs `make check` and prints
+`signoff/pending`.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE d_cosim and its Icarus
 shim, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow
