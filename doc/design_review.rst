@@ -185,9 +185,11 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        only, 21 minutes on 8 cores): at most 2.02 pC after the phase end
        (ss_cold, 3.0 V, 1.1 V) and at most 0.0145 mV residual (ss_cold,
        5.0 V, 1.4 V), all met; the detector tripped at 22 of the 36 points.
-       The old bridge read 32.4 nC at ss_cold, 3.0 V, 1.15 V. With 20 mismatch samples the trip margin at 3.0 V is at least
-       109 mV (sf_cold) and the headroom at 5.0 V at least 172 mV (fs_cold),
-       mean less three sigma.
+       The old bridge read 32.4 nC at ss_cold, 3.0 V, 1.15 V. In the CI run
+       of 771fbc0, with 20 mismatch samples, the trip margin at 3.0 V is at
+       least 104.3 mV and the headroom at 5.0 V at least 172.2 mV, both at
+       fs_cold, mean less three sigma; without mismatch the margin is at
+       least 141 mV at sf_cold in the crossings (doc/crossings.rst).
    * - R14
      - pout and the output cascodes' sources sat at vddh while S_anout was
        open and dumped about 8 pC into the electrode when it closed (12 pC at
