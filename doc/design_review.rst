@@ -392,6 +392,41 @@ clean-clone ``.ci/run`` of commit 771fbc0 unless stated.
        duty bench, a full-scale pulse through the transistor detector at 30
        and 70 % duty (row clock_duty, +0.066 to +0.068 % at ff_hot).
 
+CI and documents
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - .ci/run installed pytest with pip into whichever python3 came first on
+       the PATH. A system's own python3 that is externally managed refuses
+       pip, and CI stopped before any test.
+     - low
+     - .ci/run makes a virtual environment under build/venv, which sees the
+       system's packages, installs pytest there and puts it first on its PATH,
+       so make, the tests and the commands that signoff starts all use it.
+     - the clean-clone ``.ci/run`` of commit 5b0e3de with an empty HOME and a
+       PATH of /usr/local/bin:/usr/bin:/bin, where python3 is the system's
+       externally managed 3.13: 179 tests passed, core.toml OPEN in 87 s, dilstim.toml PASS in 2427 s, 2698 s in all.
+   * - R22
+     - The documents contradicted the runs: the review table's S3 said the
+       channel's imbalance and DNL on the extracted core were not done, the
+       trip margin was given as 109 mV at sf_cold where the rows run at
+       ss_cold and fs_cold, and the pending reason gave clock_stop as 63.9 nC.
+     - low
+     - S3 names the rows on the extracted core, the trip margin is given as
+       the CI run reads it (104.3 mV at fs_cold), and clock_stop, now met, has
+       left signoff/pending.
+     - read against the table of the CI run of 771fbc0 (doc/datasheet.rst,
+       README.md, this table and signoff/pending).
+
 Planted faults
 --------------
 
