@@ -110,12 +110,7 @@ def detector():
 def ready():
     lines = ["* ready_h: vddl, vddh and the clock all good"]
     lines.append("* active high, so that it reads 0 with vddh absent, when every node of this domain is at 0")
-    lines += device("ready_nand_n1", "force_h", "off_hb", "ready_mid1", "vss", NFET, 3, 0.5)
-    lines += device("ready_nand_n2", "ready_mid1", "vh_ok_h", "ready_mid2", "vss", NFET, 3, 0.5)
-    lines += device("ready_nand_n3", "ready_mid2", "clk_ok_h", "vss", "vss", NFET, 3, 0.5)
-    lines += device("ready_nand_p1", "force_h", "off_hb", "vddh", "vddh", PFET, 2.5, 0.5)
-    lines += device("ready_nand_p2", "force_h", "vh_ok_h", "vddh", "vddh", PFET, 2.5, 0.5)
-    lines += device("ready_nand_p3", "force_h", "clk_ok_h", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += nand3("ready_nand", "force_h", ("off_hb", "vh_ok_h", "clk_ok_h"), "ready_mid")
     lines += inverter("ready_inv", "ready_h", "force_h", "vddh", 1)
     lines.append("* vddl_ok, a non-inverting copy on vddl. The first inverter's weak N against a wide P")
     lines.append("* keeps its threshold above 1 V, so a ready_h left floating on a partly powered vddh")
@@ -167,12 +162,7 @@ def dump():
     lines += nor2("dump_arm1", "after_cath", "shrt_h", "after_cath_b")
     lines += nor2("dump_arm2", "after_cath_b", "cath_h", "after_cath")
     lines.append("* dump_hb low in PRE only: anin_h high, armed, and S_anout open")
-    lines += device("dump_nand_n1", "dump_hb", "anin_h", "dump_mid1", "vss", NFET, 3, 0.5)
-    lines += device("dump_nand_n2", "dump_mid1", "after_cath", "dump_mid2", "vss", NFET, 3, 0.5)
-    lines += device("dump_nand_n3", "dump_mid2", "anout_late", "vss", "vss", NFET, 3, 0.5)
-    lines += device("dump_nand_p1", "dump_hb", "anin_h", "vddh", "vddh", PFET, 2.5, 0.5)
-    lines += device("dump_nand_p2", "dump_hb", "after_cath", "vddh", "vddh", PFET, 2.5, 0.5)
-    lines += device("dump_nand_p3", "dump_hb", "anout_late", "vddh", "vddh", PFET, 2.5, 0.5)
+    lines += nand3("dump_nand", "dump_hb", ("anin_h", "after_cath", "anout_late"), "dump_mid")
     lines += inverter("dump_inv", "dump_h", "dump_hb", "vddh", 1)
     lines.append("* S_dump: 0.18 V at 310 uA (ss_cold, 3.0 V), small against the 1.5 V swing it removes")
     lines += device("s_dump_n", "pout", "dump_h", "ret", "vss", NFET, DUMP_WIDTH, 0.5)
@@ -181,6 +171,17 @@ def dump():
         lines.append(f"cw_{net} {net} vss 2f")
     for net in ("dump_h", "dump_hb"):
         lines.append(f"cw_{net} {net} vss 10f")
+    return lines
+
+
+def nand3(name, output, inputs, middle):
+    """Three-input NAND on vddh, series N 3/0.5 (the first input nearest the output) with P 2.5/0.5."""
+    lines = []
+    nodes = [output, f"{middle}1", f"{middle}2", "vss"]
+    for index, node in enumerate(inputs):
+        lines += device(f"{name}_n{index + 1}", nodes[index], node, nodes[index + 1], "vss", NFET, 3, 0.5)
+    for index, node in enumerate(inputs):
+        lines += device(f"{name}_p{index + 1}", output, node, "vddh", "vddh", PFET, 2.5, 0.5)
     return lines
 
 
