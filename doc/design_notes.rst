@@ -535,7 +535,11 @@ Missing-clock detector's threshold
    4.5 V across them and shortened the timeout at vddh 5.0 V to 1.06 us; the
    sources are 2/8. A bias of 0.5 uA took 0.8 us to settle after en, so a trip
    with no clock came 2.5 to 2.9 us after en; 1 uA and shorter devices bring it
-   within 0.12 us of the timeout.
+   within 0.12 us of the timeout. The first clear after a trip took 41 to 66 ns,
+   because a falling ramp pulled the sense node about 0.7 V below vss through
+   the stack's gate area and a 0.5 uA load had to lift it; a 1 uA load, the
+   short device on the sense side and a low-switching first inverter bring it
+   to 18 to 30 ns.
 
 The clock detector's cost in simulation
    Every clock edge resets one of the detector's two ramps, and at the trtol of
@@ -589,6 +593,19 @@ Mismatch rows moved with no change to their blocks
    mismatch draws of a fixed-seed sample are taken in netlist order, so the
    added devices gave every sample a different draw; the change is within the
    spread of a 20-sample estimate of three sigma.
+
+A second analysis cannot reuse the co-simulated sequencer
+   The lowvddh bench first found the vddh detector's trip with a DC sweep of a
+   copy of the detector before its transient. ngspice then stopped the
+   transient with "This VVP simulation has already run and can not be reused":
+   the d_cosim instance runs once a deck. The copy now finds the trip on a
+   7.5 mV/us fall inside the same transient, and a track-and-hold keeps the
+   supply where it tripped.
+
+The match bench lost its bias pin
+   dilstim_bias gained a vddl pin for the shunt of iref. The first CI run read
+   no value for mirror_ratio, because benches/match.sp still instantiated the
+   bias with the old pins; it now feeds vddl.
 
 Ringing of the closed short counted as charge
    The first CI run of the supervision read 4.94 nC of late cathodic charge in
