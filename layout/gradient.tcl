@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# tclsh layout/gradient.tcl -units FILE -top CELL -bench DECK -coeffs {a b c d e} -out DIR
-#     (-layout CELL.mag | -netlist FILE)
+# tclsh layout/gradient.tcl -netlist FILE -units FILE -top CELL -bench DECK -coeffs {a b c d e} -out DIR
 #
-# Every transistor of the extracted netlist gets a gate offset
-# dVT = a x + b y + c x^2 + d y^2 + e x y (volts, x and y in um about the units' centroid),
-# and the bench deck is run on that copy. A unit in the layout without coordinates, or
-# coordinates without a unit, stops the step.
+# The netlist is a flat extraction whose transistors are named X<unit> or X<unit>__f<finger>
+# (layout/extract.py writes the core's so). Every transistor of the top subcircuit gets a
+# gate offset dVT = a x + b y + c x^2 + d y^2 + e x y (volts, x and y in um of its unit about
+# the units' centroid), and the bench deck is run on that copy. A unit in the layout without
+# coordinates, or coordinates without a unit, stops the step.
 
 proc fail {message} {
     puts stderr "gradient: $message"
@@ -68,33 +68,6 @@ proc read_units {path} {
     return $units
 }
 
-# hierarchical extraction in magic, one folder for its .ext files
-
-proc extract {layout top out} {
-    global env
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set script [file join $out extract.tcl]
-    set folder [file normalize [file dirname $layout]]
-    set out [file normalize $out]
-    write_file $script [join [list \
-        "path search \[concat $folder \[path search\]\]" \
-        "load $top -silent" \
-        "extract path $out" \
-        "extract all" \
-        "ext2spice lvs" \
-        "ext2spice hierarchy on" \
-        "ext2spice -p $out -o $out/$top.spice $top" \
-        "quit -noprompt"] "\n"]
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $script >& [file join $out extract.log]}]} {
-        fail "magic extraction failed, see [file join $out extract.log]"
-    }
-    set netlist [file join $out $top.spice]
-    if {![file exists $netlist]} {
-        fail "magic wrote no netlist, see [file join $out extract.log]"
-    }
-    return $netlist
-}
-
 # spice lines with continuations joined
 
 proc spice_lines {text} {
@@ -119,57 +92,23 @@ proc device_polarity {model} {
     return ""
 }
 
-# each subcircuit holding transistors: the index of its gate port and its polarity
-
-proc transistor_cells {lines} {
-    set cells [dict create]
-    set cell ""
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $fields 0]] {
-            .subckt {
-                set cell [lindex $fields 1]
-                set ports [lrange $fields 2 end]
-            }
-            .ends {
-                set cell ""
-            }
-            x* {
-                if {$cell eq ""} {
-                    continue
-                }
-                set model ""
-                foreach field [lrange $fields 1 end] {
-                    if {[string first = $field] < 0} {
-                        set model $field
-                    }
-                }
-                set polarity [device_polarity $model]
-                if {$polarity eq ""} {
-                    continue
-                }
-                set gate [lsearch -exact $ports [lindex $fields 2]]
-                if {$gate < 0} {
-                    fail "cell $cell: the gate of a transistor is not a port"
-                }
-                if {[dict exists $cells $cell] && [dict get $cells $cell] ne [list $gate $polarity]} {
-                    fail "cell $cell holds transistors on different gates"
-                }
-                dict set cells $cell [list $gate $polarity]
-            }
-        }
-    }
-    return $cells
-}
-
 proc offset {coeffs x y} {
     lassign $coeffs a b c d e
     return [expr {$a * $x + $b * $y + $c * $x * $x + $d * $y * $y + $e * $x * $y}]
 }
 
-proc apply_gradient {lines top units coeffs} {
-    set cells [transistor_cells $lines]
+# the model of an instance line: its last field that is not a parameter
+proc instance_model {fields} {
+    set model ""
+    foreach field [lrange $fields 1 end] {
+        if {[string first = $field] < 0} {
+            set model $field
+        }
+    }
+    return $model
+}
 
+proc apply_gradient {lines top units coeffs} {
     set count 0
     set sum_x 0.0
     set sum_y 0.0
@@ -185,11 +124,13 @@ proc apply_gradient {lines top units coeffs} {
     set seen [dict create]
     set output {}
     set inside 0
+    set found_top 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $fields 0]]
         if {$head eq ".subckt"} {
             set inside [expr {[lindex $fields 1] eq $top}]
+            set found_top [expr {$found_top || $inside}]
         } elseif {$head eq ".ends"} {
             set inside 0
         }
@@ -197,31 +138,35 @@ proc apply_gradient {lines top units coeffs} {
             lappend output $line
             continue
         }
-        set cell [lindex $fields end]
-        if {![dict exists $cells $cell]} {
+        set polarity [device_polarity [instance_model $fields]]
+        if {$polarity eq ""} {
             lappend output $line
             continue
         }
-        set name [string range [lindex $fields 0] 1 end]
+        # X<unit> or X<unit>__f<finger>: drain, gate, source, body
+        set device [string range [lindex $fields 0] 1 end]
+        regsub {__f[0-9]+$} $device "" name
         if {![dict exists $units $name]} {
             fail "transistor $name of the layout has no coordinates in the units file"
         }
         dict set seen $name 1
-        lassign [dict get $cells $cell] gate polarity
         lassign [dict get $units $name] x y
         set shift [offset $coeffs [expr {$x - $centre_x}] [expr {$y - $centre_y}]]
-        set net [lindex $fields [expr {$gate + 1}]]
-        set inner "${name}_gate_vt"
-        lset fields [expr {$gate + 1}] $inner
+        set net [lindex $fields 2]
+        set inner "${device}_gate_vt"
+        lset fields 2 $inner
         # a higher threshold lowers an nfet's gate drive and raises a pfet's gate voltage.
         # gradient_scale lets a bench take the same netlist without the gradient
         set value "{gradient_scale*[format %.9g $shift]}"
         if {$polarity eq "n"} {
-            lappend output "vvt_$name $net $inner dc $value"
+            lappend output "vvt_$device $net $inner dc $value"
         } else {
-            lappend output "vvt_$name $inner $net dc $value"
+            lappend output "vvt_$device $inner $net dc $value"
         }
         lappend output [join $fields " "]
+    }
+    if {!$found_top} {
+        fail "the netlist has no subcircuit $top"
     }
     dict for {name position} $units {
         if {![dict exists $seen $name]} {
@@ -259,11 +204,7 @@ foreach value $coeffs {
 }
 file mkdir $out
 set units [read_units [option -units]]
-if {[dict exists $options -layout]} {
-    set netlist [extract [option -layout] $top $out]
-} else {
-    set netlist [option -netlist]
-}
+set netlist [option -netlist]
 
 write_file [file join $out gradient_netlist.spice] \
     "* $top with gate offsets from a polynomial gradient\n.param gradient_scale=1\n[apply_gradient [spice_lines [read_file $netlist]] $top $units $coeffs]\n"

@@ -88,18 +88,16 @@ def test_garbled_input_fails(tmp_path, coeffs, units_text, message):
     assert message in result.stderr
 
 
-def test_core_placement_cancels_quadratic_gradient(tmp_path):
-    # the coefficients of the core_gradient rows in signoff/core.toml
-    layout = os.path.join(ROOT, "build", "layout")
+def test_netlist_without_the_top_fails(tmp_path):
+    result = run_step(tmp_path, "ab", "0.0001 0 0 0 0")
+    assert result.returncode == 0
     command = ["tclsh", STEP,
-               "-layout", os.path.join(layout, "dilstim_core.mag"),
-               "-units", os.path.join(layout, "dilstim_core.units"),
-               "-top", "dilstim_core",
-               "-bench", os.path.join(ROOT, "benches", "gradient_core.sp"),
-               "-coeffs", "5e-5 5e-5 5e-7 5e-7 5e-7",
-               "-out", str(tmp_path / "core")]
-    values = figures(subprocess.run(command, capture_output=True, text=True, timeout=600))
-    mirror = values["gradient_mirror_err_pct"]
-    dac = values["gradient_dac_err_lsb"]
-    assert abs(mirror) <= 0.01, f"mirror error under the gradient {mirror:.4f} %, at most 0.01 %"
-    assert dac <= 0.01, f"dac bit error under the gradient {dac:.4f} LSB, at most 0.01 LSB"
+               "-netlist", os.path.join(CASES, "gradient_ab.spice"),
+               "-units", os.path.join(CASES, "gradient_ab.units"),
+               "-top", "nopair",
+               "-bench", os.path.join(CASES, "gradient_pair.sp"),
+               "-coeffs", "0.0001 0 0 0 0",
+               "-out", str(tmp_path / "notop")]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "the netlist has no subcircuit nopair" in result.stderr

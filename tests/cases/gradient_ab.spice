@@ -1,9 +1,8 @@
-* two units side by side, A B, in the form of a hierarchical magic extraction
-.subckt unit d g s b
-X0 d g s b sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=2
-.ends
-
+* two units side by side, A B, in the form of the core's own extraction: one line a
+* finger, named X<unit>__f<finger>
 .subckt pair da db g s
-Xa da g s s unit
-Xb db g s s unit
+Xa__f0 da g s s sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=2
+Xa__f1 da g s s sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=2
+Xb__f0 db g s s sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=2
+Xb__f1 db g s s sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=2
 .ends
