@@ -533,7 +533,13 @@ Sequencer logic (the flow's slack at its own slow and fast corners):
 
 The drawn core alone, extracted (rc), from ``signoff run signoff/core.toml`` in
 the same CI run: the mirror error (I(pout) - I(pin))/I(pin) at full scale is
-+0.54 % / -0.51 % at tt (limit 1.5 %, stretch 0.75 %, core_mirror).
++0.54 % / -0.51 % at tt (limit 1.5 %, stretch 0.75 %, core_mirror). Under a
+threshold gradient of 5 mV per 100 um along x and y and 5 mV at 100 um in x²,
+y² and xy, with no mismatch, the mirror's error moves by 0.0020 to 0.0022 %
+(limit 0.01 %, core_gradient_mirror) and bits 2 to 4 stay within 0.0052 to
+0.0059 LSB of their share (limit 0.01 LSB, core_gradient_dac; 0.0056 LSB with
+no gradient, from the wiring) at tt, ss_cold and ff_hot, extracted (rc), from
+``signoff run signoff/core.toml`` on commit 8b10c45 outside CI.
 
 The pulse, duty, lowvddh, brownout, collapse, clockstop, clockpause, vddh_late
 and vddh_dropout benches run a bench build of the sequencer with a 32-cycle WAKE
@@ -796,7 +802,10 @@ build/layout/.
    :width: 160px
 
 In signoff/core.toml it passes Magic's and KLayout's DRC with no error and
-matches its schematic in LVS (``signoff run signoff/core.toml``). Both mirror sides
+matches its schematic in LVS (``signoff run signoff/core.toml``). The netlist
+signed there is the core's own rc extraction (layout/extract.py, ``make
+layout``): Magic's extraction of the flattened layout with wire resistance, with
+each transistor named by the unit it belongs to. Both mirror sides
 reach vddh through the same feed and row straps, 1.76 ohm each as estimated by
 the layout script. The channel's benches simulate the core extracted with
 capacitance only (432 transistors, 144 of them dummies): with wire resistance a
@@ -806,7 +815,5 @@ Limits of this release
 ----------------------
 
 The booster's small-step overshoot does not agree with its phase margin within
-5 degrees at tt (a project check, listed in ``signoff/pending``). The gradient rows of the drawn core stand open because the
-sign-off command cannot apply a per-device gradient to its flat netlist; the
-same case runs as a project test. ngspice has no periodic noise analysis, and
+5 degrees at tt (a project check, listed in ``signoff/pending``). ngspice has no periodic noise analysis, and
 this datasheet gives no noise figure.

@@ -209,11 +209,11 @@ Resistance extraction too heavy to simulate
    default sparse solver.
 
 One cell a device
-   The gradient step gives every transistor its own gate offset, so it needs each
-   unit as one instance whose fingers share one gate port. The kit's generator
-   gives every finger its own gate contact, so each unit is drawn as a cell of its
-   own with a metal bar joining its gate contacts, and every instance carries the
-   schematic's name.
+   The gradient step gives every transistor its own gate offset, so it needs to
+   know which unit each finger belongs to. The kit's generator gives every finger
+   its own gate contact, so each unit is drawn as a cell of its own with a metal
+   bar joining its gate contacts, every instance carries the schematic's name,
+   and the layout script writes each unit's centre to the units file.
 
 Whole-channel benches slowed by the fingers
    With every unit drawn in narrow fingers (cascodes 16 of 10 um, main devices
@@ -353,11 +353,28 @@ Detector sweep in two passes
 Gradient step and the flat netlist
    The flat netlist that the sign-off command extracts and simulates numbers its
    devices afresh and keeps no device positions, so per-device threshold offsets
-   cannot be written into it. The gradient step extracts the same layout again in
-   Magic with its hierarchy kept, where every unit keeps its instance name, and
-   writes the offsets there. The sign-off command refuses a command bench that
-   does not read its own netlist, so the gradient rows stand open in the pending
-   list, and the same core case runs as a project test.
+   could not be written into it. The gradient step extracted the same layout again
+   in Magic with its hierarchy kept and wrote the offsets there; the sign-off
+   command refuses a command bench that does not read its own netlist, so the
+   gradient rows stood open, with a project test at tt only in their place.
+   Three routes were tried. Labels on each unit's own node: the DAC's drain
+   nodes, one a unit, kept their labels by name in the flat rc netlist, but the
+   mirror's units share every net (vddh, pin, xa or xb, vcp, pin or pout), and
+   their labels merged into those nets' names. Magic's hierarchical extraction
+   with resistance: it keeps the instances, but joins each subcell to its net's
+   main node, so the wire resistors hang off the net and carry no current.
+   Magic's rc extraction of the flattened layout, as the sign-off command runs
+   it, with ``ext2sim`` beside ``ext2spice``: the .sim file lists the
+   transistors in the netlist's order with the same terminal nodes and gives
+   each one's place. layout/extract.py takes that route and names each
+   transistor X<unit>__f<finger> by the nearest unit centre, and
+   signoff/core.toml signs that netlist (``extracted``); its LVS matches, and it
+   holds the same 37,178 resistors as the command's own rc extraction before
+   the command reduces it (to 8,330 resistors and 12.8 pF of wiring; the own
+   netlist holds 19.2 pF). The gradient step now reads
+   $SIGNOFF_NETLIST at tt, ss_cold and ff_hot, core_mirror reads
+   +0.553 % / -0.519 % as before, and the core's run took 175 s in place of
+   about 95 s, the core bench solving the unreduced network.
 
 Model, flow and gate-level logic
 --------------------------------

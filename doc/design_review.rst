@@ -157,8 +157,9 @@ that is not met yet, or a part that is not built, stands in ``signoff/pending``.
        cannot then be point-symmetric (see the error budget).
      - scripts/gen_dac.py checks the moments of every bit of four or more
        units, and its tests fail on a point-symmetric-only table, on two
-       exchanged units and on an LSB off the centre; the gradient step's
-       core case (bits 2 to 4 within 0.01 LSB under the test gradient).
+       exchanged units and on an LSB off the centre; row core_gradient_dac
+       of signoff/core.toml (bits 2 to 4 within 0.01 LSB under the rows'
+       gradient at tt, ss_cold and ff_hot).
    * - R12
      - vddl held between about 1.0 and 1.25 V was above the vddl detector's
        release but too low for the level shifters' 3.2/0.5 pull-downs. At
@@ -392,8 +393,8 @@ clean-clone ``.ci/run`` of commit 771fbc0 unless stated.
        duty bench, a full-scale pulse through the transistor detector at 30
        and 70 % duty (row clock_duty, +0.066 to +0.068 % at ff_hot).
 
-CI and documents
-----------------
+Sign-off, CI and documents
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +405,29 @@ CI and documents
      - Severity
      - Fix
      - Test or run
+   * - R19
+     - The gradient rows core_gradient_mirror and core_gradient_dac stood as
+       'tool:' rows in signoff/pending: the gradient step ran its own
+       hierarchical extraction and never read $SIGNOFF_NETLIST, whose flat
+       devices carry no place, and its stand-in test ran at tt only.
+     - medium
+     - The core is signed on its own rc extraction (layout/extract.py,
+       ``extracted`` in signoff/core.toml): Magic's extraction of the
+       flattened layout with wire resistance, the sign-off command's recipe,
+       with each transistor named X<unit>__f<finger> from the place that
+       Magic's .sim file gives it. The gradient step reads $SIGNOFF_NETLIST;
+       the stand-in test and the 'tool:' rows are gone. Labels on the units'
+       own nodes and a hierarchical extraction with resistance were tried
+       first and could not serve the mirror (design notes, "Gradient step and
+       the flat netlist").
+     - ``signoff run signoff/core.toml`` on 8b10c45 outside CI, SIGNOFF PASS:
+       core_gradient_mirror 0.0020 to 0.0022 % and core_gradient_dac 0.0052 to
+       0.0059 LSB at tt, ss_cold and ff_hot (extracted (rc)); core_mirror
+       +0.553 % / -0.519 % as before; the fault layout_exchanged_units fails
+       core_gradient_mirror at -0.103 to -0.122 %. tests/test_extract.py covers
+       the naming step (known places, fingers from the left, units in either
+       order, a .sim file out of order or of other sizes, a unit without a
+       device, garbled input).
    * - R21
      - .ci/run installed pytest with pip into whichever python3 came first on
        the PATH. A system's own python3 that is externally managed refuses
@@ -468,7 +492,8 @@ fault are from the faults stage of the clean-clone CI run of commit 771fbc0.
    * - layout_exchanged_units (core.toml)
      - one input and one output unit of the mirror exchanged in the layout
        script
-     - the gradient step's core case in tests/test_gradient.py, the test fails with "mirror error under the gradient"
+     - core_gradient_mirror, -0.103 to -0.122 % at tt, ss_cold and ff_hot
+       (the fault stage of ``signoff run signoff/core.toml`` on 8b10c45)
 
 The planted fault detector_ramp_capacitor, the vddl detector's ramp capacitor
 left out, is no longer caught. While en is low the vddh detector reads low, so

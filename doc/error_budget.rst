@@ -105,13 +105,18 @@ sides have equal sums of x, y, x², y² and xy about the array centre, and the l
 is in the fourth-order x²y² term.
 
 On the drawn core, the gradient step (layout/gradient.tcl) gives every
-transistor of a hierarchical Magic extraction its own threshold offset from
+transistor of the signed rc netlist, which names each transistor by its unit
+(layout/extract.py), its own threshold offset from
 dVT = a x + b y + c x² + d y² + e xy, with 5 mV per 100 um along x and y and
-5 mV at 100 um in each second-order term. The mirror's error moves by 0.0022 %
-and bits 2 to 4 by at most 0.0001 LSB (tests/test_gradient.py, extracted, no
-mismatch), against -0.11 % for the mirror with one input and one output
-unit exchanged. The gradient term of the table is therefore bounded well within
-its 0.05 %.
+5 mV at 100 um in each second-order term. The mirror's error moves by 0.0020 to
+0.0022 % at tt, ss_cold and ff_hot (core_gradient_mirror, extracted (rc), no
+mismatch, ``signoff run signoff/core.toml`` on 8b10c45 outside CI), against
+-0.10 to -0.12 % for the mirror with one input and one output unit exchanged
+(the same run's fault stage). Bits 2 to 4 stay within 0.0059 LSB of their
+share (core_gradient_dac), of which 0.0056 LSB is the wiring's own with no
+gradient (one gradient step run at tt with zero coefficients on the same
+netlist). The gradient term of the table is therefore bounded well within its
+0.05 %.
 
 The source output impedance term is simulated rather than estimated. With the output at
 vddh - 0.7 V the output cascode has 0.28 V (tt), 0.32 V (ss_cold) and 0.23 V (ff_hot), and the

@@ -100,13 +100,19 @@ It is 160.6 by 527.7 um, drawn by `layout/dilstim_core.tcl` from the kit's devic
 (`make layout`); the plot comes from `layout/plot_layout.py` (`make layout-plot`).
 
 Not met, and printed by CI from `signoff/pending`: the booster's small-step overshoot (a
-project check). The core's gradient rows stand open because the sign-off command cannot apply
-a per-device gradient to its flat netlist; the same case runs as a project test. Seven planted
+project check). The drawn core is signed on its own rc extraction (`layout/extract.py`:
+Magic's extraction of the flattened layout with wire resistance, each transistor named by its
+unit), so the gradient step reads the signed netlist: under the rows' threshold gradient the
+mirror's error moves by 0.0020 to 0.0022 % (core_gradient_mirror, limit 0.01 %) and bits 2 to 4
+stay within 0.0059 LSB (core_gradient_dac, limit 0.01 LSB, 0.0056 LSB of it from the wiring
+alone) at tt, ss_cold and ff_hot, extracted (rc), in `signoff run signoff/core.toml` on commit
+8b10c45 outside CI (SIGNOFF PASS in 175 s). Seven planted
 faults are caught: the booster's compensation, the force path's polarity, the clock detector's
 timer, the vddh detector's trim, the bias reference's length (which also moves the model's unit
 current), the sequencer's WAKE, and one input and one output unit of the mirror exchanged in
 the layout script. The faults stage of the same CI run read 22.3 deg, 768 pC, 0.31 us,
-2.952 V, 26.18 nC, 992 failed checks and a failing gradient test (doc/design_review.rst).
+2.952 V, 26.18 nC and 992 failed checks, and the exchanged mirror units read -0.10 to -0.12 %
+on core_gradient_mirror in the core run of 8b10c45 (doc/design_review.rst).
 Benches whose clock runs throughout and is not under test hold a stand-in for the clock
 detector (doc/design_notes.rst); the clock benches hold the transistor block.
 
@@ -140,7 +146,7 @@ failed stands in `signoff/pending`.
 | model/ | the real-number model dilstim_model with its Randles load, its pulse and train benches, the typical parameters, and records.py for the records outside CI |
 | flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and the flow bench |
 | benches/ | ngspice decks, one a bench, their fixtures, and measure.py, which reads what the decks write |
-| layout/ | the drawn core's Magic script, its plot script, and the gradient step |
+| layout/ | the drawn core's Magic script, its own rc extraction (extract.py), its plot script, and the gradient step |
 | signoff/ | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | runs/ | configurations of the runs outside CI: crossings, brown-out sweep, edge mismatch, the datasheet's output curves, the model records |
 | tests/ | the sequencer testbenches, the tests of the measurements, planted faults (faults/) and test inputs (cases/) |
