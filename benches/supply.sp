@@ -17,7 +17,8 @@ supply: enabled supply current in IDLE and in CATH, with the gate-level sequence
 .include benches/fixture.sp
 .include benches/fixture_gate.sp
 
-.param code=31 tph=100 tgap=4 tsh=4
+* a 60-cycle CATH: the row averages 30 us of it, from 20 us after its edge
+.param code=31 tph=60 tgap=4 tsh=4
 
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
@@ -47,8 +48,8 @@ set wr_vecnames
 save i(vddh) i(vddl) v(xch.xdut.cath) v(start) v(vddl)
 * the record ends a few microseconds after CATH, which is all the row needs: with the
 * sequencer at transistor level, a record through the anodic phase and a 255-cycle gap
-* ran past the bench's 30-minute time-out
-tran 20n 160u 28u 200n
+* ran past the bench's time-out
+tran 20n 120u 28u 200n
 let i_supply = -(i(vddh) + i(vddl))
 let cath = v(xch.xdut.cath)
 let start = v(start)

@@ -449,6 +449,14 @@ Supply bench past its time-out
    which is all that the active_current row reads, 17.8 minutes, both runs
    sharing the cores with two other simulations; both read 37.635 uA. The
    pulse average is no longer a figure of the bench.
+   With the clock and vddh detectors at transistor level in the bench as
+   well, the CI run of d64d8fe stopped the 160 us record at its 30-minute
+   time-out, eight runs sharing the cores, and active_current gave no value.
+   CATH was then cut from 100 to 60 cycles and the record to 120 us (the row
+   averages 30 us of CATH), and the time-out raised to 60 minutes. The
+   shortened run took 18.8 minutes beside one other run and read 46.802 uA,
+   as the 160 us record had in the CI run of 771fbc0 (``signoff sim
+   signoff/dilstim.toml supply --corner tt --at vdd=5.0``, outside CI).
 
 Output curve as a DC sweep
    The datasheet's output curve was first a DC sweep of the electrode
