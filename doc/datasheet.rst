@@ -539,7 +539,8 @@ y² and xy, with no mismatch, the mirror's error moves by 0.0020 to 0.0022 %
 (limit 0.01 %, core_gradient_mirror) and bits 2 to 4 stay within 0.0052 to
 0.0059 LSB of their share (limit 0.01 LSB, core_gradient_dac; 0.0056 LSB with
 no gradient, from the wiring) at tt, ss_cold and ff_hot, extracted (rc), from
-``signoff run signoff/core.toml`` on commit 8b10c45 outside CI.
+``signoff run signoff/core.toml`` in the clean-clone ``.ci/run`` of commit
+c65e0ae.
 
 The pulse, duty, lowvddh, brownout, collapse, clockstop, clockpause, vddh_late
 and vddh_dropout benches run a bench build of the sequencer with a 32-cycle WAKE

@@ -456,7 +456,8 @@ Supply bench past its time-out
    averages 30 us of CATH), and the time-out raised to 60 minutes. The
    shortened run took 18.8 minutes beside one other run and read 46.802 uA,
    as the 160 us record had in the CI run of 771fbc0 (``signoff sim
-   signoff/dilstim.toml supply --corner tt --at vdd=5.0``, outside CI).
+   signoff/dilstim.toml supply --corner tt --at vdd=5.0``, outside CI), and
+   18.3 minutes in the CI run of c65e0ae, eight runs sharing the cores.
 
 Output curve as a DC sweep
    The datasheet's output curve was first a DC sweep of the electrode
@@ -608,7 +609,13 @@ CI time with the supervision
    held. The cases that cost most are the ones the review asked for at every
    corner and both vddh ends; the clock benches cannot take a larger trtol
    (see above), and the duty, clockpause and vddh mismatch rows already run at
-   their binding corners only.
+   their binding corners only. The clean-clone ``.ci/run`` of c65e0ae, with
+   the core signed on its own unreduced rc extraction and the shortened supply
+   bench, took 3494 s (58 min): dilstim.toml 3205 s, core.toml 103 s, with an
+   empty HOME and a PATH of /usr/local/bin:/usr/bin:/bin. The same
+   dilstim.toml benches took 2270 to 2406 s in the runs of 771fbc0 and
+   2e84c73; how much of the difference is load on the machine was not
+   measured.
 
 Mismatch rows moved with no change to their blocks
    With no change to the DAC, the sink or the mirror, the imbalance row went

@@ -420,7 +420,9 @@ Sign-off, CI and documents
        own nodes and a hierarchical extraction with resistance were tried
        first and could not serve the mirror (design notes, "Gradient step and
        the flat netlist").
-     - ``signoff run signoff/core.toml`` on 8b10c45 outside CI, SIGNOFF PASS:
+     - ``signoff run signoff/core.toml`` in the clean-clone ``.ci/run`` of
+       c65e0ae, SIGNOFF PASS in 103 s (the same figures as a run of 8b10c45
+       outside CI):
        core_gradient_mirror 0.0020 to 0.0022 % and core_gradient_dac 0.0052 to
        0.0059 LSB at tt, ss_cold and ff_hot (extracted (rc)); core_mirror
        +0.553 % / -0.519 % as before; the fault layout_exchanged_units fails
@@ -438,7 +440,9 @@ Sign-off, CI and documents
        so make, the tests and the commands that signoff starts all use it.
      - the clean-clone ``.ci/run`` of commit 5b0e3de with an empty HOME and a
        PATH of /usr/local/bin:/usr/bin:/bin, where python3 is the system's
-       externally managed 3.13: 179 tests passed, core.toml OPEN in 87 s, dilstim.toml PASS in 2427 s, 2698 s in all.
+       externally managed 3.13: 179 tests passed, core.toml OPEN in 87 s, dilstim.toml PASS in 2427 s, 2698 s in all;
+       and the same run of c65e0ae: 203 tests passed, core.toml PASS in
+       103 s, dilstim.toml PASS in 3205 s, 3494 s in all.
    * - R22
      - The documents contradicted the runs: the review table's S3 said the
        channel's imbalance and DNL on the extracted core were not done, the
@@ -493,7 +497,8 @@ fault are from the faults stage of the clean-clone CI run of commit 771fbc0.
      - one input and one output unit of the mirror exchanged in the layout
        script
      - core_gradient_mirror, -0.103 to -0.122 % at tt, ss_cold and ff_hot
-       (the fault stage of ``signoff run signoff/core.toml`` on 8b10c45)
+       (the fault stage of ``signoff run signoff/core.toml`` in the CI run of
+       c65e0ae)
 
 The planted fault detector_ramp_capacitor, the vddl detector's ramp capacitor
 left out, is no longer caught. While en is low the vddh detector reads low, so

@@ -110,7 +110,7 @@ transistor of the signed rc netlist, which names each transistor by its unit
 dVT = a x + b y + c x² + d y² + e xy, with 5 mV per 100 um along x and y and
 5 mV at 100 um in each second-order term. The mirror's error moves by 0.0020 to
 0.0022 % at tt, ss_cold and ff_hot (core_gradient_mirror, extracted (rc), no
-mismatch, ``signoff run signoff/core.toml`` on 8b10c45 outside CI), against
+mismatch, ``signoff run signoff/core.toml`` in the CI run of c65e0ae), against
 -0.10 to -0.12 % for the mirror with one input and one output unit exchanged
 (the same run's fault stage). Bits 2 to 4 stay within 0.0059 LSB of their
 share (core_gradient_dac), of which 0.0056 LSB is the wiring's own with no

@@ -105,14 +105,14 @@ Magic's extraction of the flattened layout with wire resistance, each transistor
 unit), so the gradient step reads the signed netlist: under the rows' threshold gradient the
 mirror's error moves by 0.0020 to 0.0022 % (core_gradient_mirror, limit 0.01 %) and bits 2 to 4
 stay within 0.0059 LSB (core_gradient_dac, limit 0.01 LSB, 0.0056 LSB of it from the wiring
-alone) at tt, ss_cold and ff_hot, extracted (rc), in `signoff run signoff/core.toml` on commit
-8b10c45 outside CI (SIGNOFF PASS in 175 s). Seven planted
+alone) at tt, ss_cold and ff_hot, extracted (rc), in the core's run of the clean-clone
+`.ci/run` of commit c65e0ae (SIGNOFF PASS in 103 s). Seven planted
 faults are caught: the booster's compensation, the force path's polarity, the clock detector's
 timer, the vddh detector's trim, the bias reference's length (which also moves the model's unit
 current), the sequencer's WAKE, and one input and one output unit of the mirror exchanged in
 the layout script. The faults stage of the same CI run read 22.3 deg, 768 pC, 0.31 us,
 2.952 V, 26.18 nC and 992 failed checks, and the exchanged mirror units read -0.10 to -0.12 %
-on core_gradient_mirror in the core run of 8b10c45 (doc/design_review.rst).
+on core_gradient_mirror in the core's run of c65e0ae (doc/design_review.rst).
 Benches whose clock runs throughout and is not under test hold a stand-in for the clock
 detector (doc/design_notes.rst); the clock benches hold the transistor block.
 
