@@ -612,9 +612,9 @@ CI time with the supervision
    their binding corners only. The clean-clone ``.ci/run`` of c65e0ae, with
    the core signed on its own unreduced rc extraction and the shortened supply
    bench, took 3494 s (58 min): dilstim.toml 3205 s, core.toml 103 s, with an
-   empty HOME and a PATH of /usr/local/bin:/usr/bin:/bin. The same
-   dilstim.toml benches took 2270 to 2406 s in the runs of 771fbc0 and
-   2e84c73; how much of the difference is load on the machine was not
+   empty HOME and a PATH of /usr/local/bin:/usr/bin:/bin. dilstim.toml had
+   taken 2270 to 2406 s in the runs of 771fbc0 and 2e84c73, with the longer
+   supply record; how much of the difference is load on the machine was not
    measured.
 
 Mismatch rows moved with no change to their blocks
