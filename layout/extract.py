@@ -20,6 +20,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -271,9 +272,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        os.makedirs(args.work, exist_ok=True)
-        for name in os.listdir(args.work):
-            os.remove(os.path.join(args.work, name))
+        shutil.rmtree(args.work, ignore_errors=True)
+        os.makedirs(args.work)
         flat = os.path.join(args.work, f"{args.top}.gds")
         flatten(args.gds, args.top, flat)
         spice_path, sim_path = run_magic(flat, args.top, args.work)

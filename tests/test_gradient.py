@@ -9,11 +9,11 @@ STEP = os.path.join(ROOT, "layout", "gradient.tcl")
 PITCH_UM = 12
 
 
-def run_step(tmp_path, case, coeffs, units=None):
+def run_step(tmp_path, case, coeffs, units=None, top="pair"):
     command = ["tclsh", STEP,
                "-netlist", os.path.join(CASES, f"gradient_{case}.spice"),
                "-units", units or os.path.join(CASES, f"gradient_{case}.units"),
-               "-top", "pair",
+               "-top", top,
                "-bench", os.path.join(CASES, "gradient_pair.sp"),
                "-coeffs", coeffs,
                "-out", str(tmp_path / case)]
@@ -89,15 +89,6 @@ def test_garbled_input_fails(tmp_path, coeffs, units_text, message):
 
 
 def test_netlist_without_the_top_fails(tmp_path):
-    result = run_step(tmp_path, "ab", "0.0001 0 0 0 0")
-    assert result.returncode == 0
-    command = ["tclsh", STEP,
-               "-netlist", os.path.join(CASES, "gradient_ab.spice"),
-               "-units", os.path.join(CASES, "gradient_ab.units"),
-               "-top", "nopair",
-               "-bench", os.path.join(CASES, "gradient_pair.sp"),
-               "-coeffs", "0.0001 0 0 0 0",
-               "-out", str(tmp_path / "notop")]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = run_step(tmp_path, "ab", "0.0001 0 0 0 0", top="nopair")
     assert result.returncode != 0
     assert "the netlist has no subcircuit nopair" in result.stderr
